@@ -1,0 +1,48 @@
+# dartune build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD := build
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlist clean
+
+all: netlist
+
+# leaf netlists
+# xschem needs a ~/.xschem even when HOME is empty, and parallel runs need the memory undo.
+netlist: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) -o ../$(@D) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
+
+# logic begin
+# vlnggen names the library after the first argument that ends in .v, so a
+# stub of that name pulls in the SystemVerilog sources.
+COSIM_DIR := $(BUILD)/cosim
+COSIM_SOURCES := rtl/dartune_cal.sv rtl/dartune_cal_cosim.sv
+
+.PHONY: cosim logic-test
+all: cosim
+
+cosim: $(COSIM_DIR)/dartune_cal.so
+
+$(COSIM_DIR)/dartune_cal.so: $(COSIM_SOURCES)
+	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	printf '`include "%s"\n' $(abspath $(COSIM_SOURCES)) > $(COSIM_DIR)/dartune_cal.v
+	cd $(COSIM_DIR) && ngspice vlnggen -- -sv --top-module dartune_cal_cosim \
+	    -Wno-DECLFILENAME dartune_cal.v < /dev/null > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+logic-test:
+	bash tests/logic/run.sh
+# logic end

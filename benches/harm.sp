@@ -1,0 +1,129 @@
+dartune harm: analog IP at 3.1, 4.0 and 5.0 GHz into 50 ohm
+.include $ROOT/spice/dartune_core.spice
+.include $ROOT/spice/dartune_top.spice
+
+.param b3=1 b2=0 b1=0 b0=0
+.param vt1=0.6 vt2=0.6 vt3=0.6
+
+* supply
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.05
+
+* enable with a 50 ps edge; prescaler held off as after calibration
+ven en_source 0 pwl(0 0 1n 0 1.05n {vdd})
+ren en_source en 1k
+rpre pre_en 0 1k
+
+* trim code
+vtrim3 t3 0 {b3*vdd}
+vtrim2 t2 0 {b2*vdd}
+vtrim1 t1 0 {b1*vdd}
+vtrim0 t0 0 {b0*vdd}
+rtrim3 t3 trim3 1k
+rtrim2 t2 trim2 1k
+rtrim1 t1 trim1 1k
+rtrim0 t0 trim0 1k
+
+* tuning input: three plateaus of 40 ns
+vtune tune_source 0 pwl(0 {vt1} 50n {vt1} 50.5n {vt2} 90n {vt2} 90.5n {vt3})
+rtune tune_source vtune 1k
+
+xdut vdd 0 vtune trim3 trim2 trim1 trim0 en pre_en rf_out clk_div dartune_analog
+
+* off-chip output network: pad, Q 10 choke to vdd, 50 ohm through 10 pF
+cpad rf_out 0 200f
+rchoke vdd choke 25.1
+lchoke choke rf_out 10n
+ccouple rf_out load 10p
+rload load 0 50
+
+.control
+set num_threads=1
+save v(xdut.xcore.sp) v(xdut.xcore.sn)
+
+* core frequency at code 8 and mid-range
+tran 5p 20n 8n
+let diff = v(xdut.xcore.sp) - v(xdut.xcore.sn)
+meas tran first when diff=0 rise=2
+meas tran last when diff=0 rise=12
+let fc_code8 = 10 / (last - first)
+
+* code for 4.0 GHz, since frequency goes as 16 + code
+let code = floor(24 * 2.0e9 / fc_code8 - 16 + 0.5)
+if code < 0
+  let code = 0
+end
+if code > 15
+  let code = 15
+end
+let bit3 = floor(code / 8)
+let bit2 = floor((code - 8 * bit3) / 4)
+let bit1 = floor((code - 8 * bit3 - 4 * bit2) / 2)
+let bit0 = code - 8 * bit3 - 4 * bit2 - 2 * bit1
+alterparam b3 = $&bit3
+alterparam b2 = $&bit2
+alterparam b1 = $&bit1
+alterparam b0 = $&bit0
+
+* tuning curve at that code: bottom, middle, top
+let points = vector(3)
+let tunes = vector(3)
+let tunes[0] = 0.2
+let tunes[1] = 0.6
+let tunes[2] = 1.0
+let index = 0
+while index < 3
+  let value = tunes[index]
+  alterparam vt1 = $&value
+  reset
+  tran 5p 20n 8n
+  let diff = v(xdut.xcore.sp) - v(xdut.xcore.sn)
+  meas tran first when diff=0 rise=2
+  meas tran last when diff=0 rise=12
+  let points[index] = 10 / (last - first)
+  let index = index + 1
+end
+
+* tuning inputs for 1.55, 2.0 and 2.5 GHz in the core, by linear interpolation
+let targets = vector(3)
+let targets[0] = 1.55e9
+let targets[1] = 2.0e9
+let targets[2] = 2.5e9
+let settings = vector(3)
+let index = 0
+while index < 3
+  let target = targets[index]
+  if target < points[1]
+    let setting = 0.2 + 0.4 * (target - points[0]) / (points[1] - points[0])
+  else
+    let setting = 0.6 + 0.4 * (target - points[1]) / (points[2] - points[1])
+  end
+  if setting < 0.2
+    let setting = 0.2
+  end
+  if setting > 1.0
+    let setting = 1.0
+  end
+  let settings[index] = setting
+  let index = index + 1
+end
+let fc_low_ghz = points[0] / 1e9
+let fc_mid_ghz = points[1] / 1e9
+let fc_high_ghz = points[2] / 1e9
+let vt_3g1 = settings[0]
+let vt_4g0 = settings[1]
+let vt_5g0 = settings[2]
+print code fc_low_ghz fc_mid_ghz fc_high_ghz vt_3g1 vt_4g0 vt_5g0
+alterparam vt1 = $&vt_3g1
+alterparam vt2 = $&vt_4g0
+alterparam vt3 = $&vt_5g0
+reset
+
+* three plateaus
+save v(load) i(vsupply)
+tran 5p 130n 0 5p
+linearize v(load) i(vsupply)
+wrdata harm_out.dat v(load)
+wrdata harm_supply.dat i(vsupply)
+.endc
+.end

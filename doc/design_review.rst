@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn. The
+reviews worked concrete cases by hand (headroom, range, stability and start-up at
+the worst corner, the logic's sequences, the CPU time of the longest run) and
+reported only faults with a failing case. The table keeps each finding, the fix
+that the design carries and the test or run that covers it. A second reading
+added S1 and S2, which were then checked by simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The on side of the multivibrator carries two tail currents, but a
+       half-scale replica carried half a tail, so its load ran at a quarter of
+       the core's current density and the core swing came out about twice
+       vdd - vswref.
+     - serious
+     - The replica is one multivibrator side at half width with one full tail.
+     - loop prints the core's on-side drop over vdd - vswref at the lowest,
+       middle and highest tail current (ratio_lo, ratio_mid, ratio_hi), expected
+       1.00 +- 0.05.
+   * - R2
+     - The switch that turns on pulls the off tail's drain down to
+       vdd - V_sw - V_GS at the end of each ramp. At ss_cold with a 0.15 to
+       0.25 V swing the tails left saturation at the top code and vtune 1.0 V.
+     - serious
+     - Switches near 70 mV overdrive, tails with V_DSsat at most 0.15 V, and
+       vdd - V_sw - V_GS(on) at least V_DSsat + 50 mV at ss_cold.
+     - startup prints the lowest tail V_DS - V_DSsat over a cycle
+       (tail_margin_mv); chain.f_high_ghz at ss_cold.
+   * - R3
+     - Driven DC-coupled from the square drains, the doubler gave 2f only in
+       narrow dips, 15 to 40 mV into 50 ohm against the 80 mV limit.
+     - serious
+     - The doubler is driven from the timing capacitor's plates (a triangle),
+       AC-coupled by cap_cmim and biased through rppd.
+     - the doubler bench prints 2f at dbl at f_c of 1.55 and 2.5 GHz;
+       harm.amp_min_mv.
+   * - R4
+     - With the square drive a 1% doubler tail mismatch put the 1st harmonic only
+       21 to 27 dB under the 2nd, and an mvb tail mismatch adds a 3rd of about
+       3 pi epsilon.
+     - serious
+     - Triangle drive, doubler tails sized for sigma(dI/I) <= 0.4%, mvb tails
+       for 0.6%.
+     - the doubler bench with one doubler tail offset by +-1.5% and the drive's
+       duty cycle skewed as by an mvb tail mismatch of +-2%; the harm mismatch
+       rows.
+   * - R5
+     - The first divide-by-two, clocked by dbl against its own low-passed copy,
+       could not be steered by a dip train, and a balanced CML divider with no
+       input divides on its own.
+     - serious
+     - A small follower on dbl, then an AC-coupled self-biased limiting stage
+       with a built-in offset.
+     - the prescaler bench counts wrong clk_div periods at 3.1, 4.0 and 6.0 GHz
+       and clk_div edges with the input still.
+   * - R6
+     - A counter clocked at 0.65 ns by clk_div misses setup at the slow Liberty
+       corner.
+     - serious
+     - clk_div clocks only a free-running toggle; two counters on its two edges
+       run at 1.3 ns and their sum is the clk_div count.
+     - the logic test counts at 3.1, 4.0, 5.0 and 6.2 GHz over several start
+       phases; cal_flow setup slack (not built yet, pending).
+   * - R7
+     - The CI budget did not close with a harm bench that repeated calibration
+       and restarted per frequency.
+     - serious
+     - harm runs no logic and no restarts: short core runs pick the code and the
+       tuning inputs, then one transient with three 40 ns plateaus.
+     - the CPU time of each bench, taken from its log, in README.md.
+   * - R8
+     - A fixed triode load cannot follow a 4.3 to 1 span of tail current.
+     - serious
+     - Load fingers follow the trim code (16 + code units) in the multivibrator
+       and the replica, so vload sees only the vtune span.
+     - loop prints vload and the replica load's V_DS over V_ov at both ends of
+       code and vtune.
+   * - R9
+     - A new code cannot settle in 2 ns through the vload filter and the loop.
+     - minor
+     - Filter and loop together keep tau at most 5 ns.
+     - startup prints the frequency error 7 ns after a one-code step
+       (step_err_pct).
+   * - R10
+     - After code 15 is kept, the fifth window's partner wraps to code 0.
+     - minor
+     - The fifth window's code is clamped to 0 to 15.
+     - the logic test with clk_div held still ends at code 15 with cal_done
+       high.
+   * - R11
+     - The plan capped f_out at code 8 at 5.5 GHz, but the spread allows
+       6.0 GHz.
+     - minor
+     - The cap reads 6.0 GHz, inside the counter's 6.2 GHz constraint.
+     - chain at ff_hot.

@@ -1,0 +1,154 @@
+# Tests of the frequency, harmonic and band measures
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+lappend auto_path [file join $root tools]
+package require dartune::measure
+namespace import ::dartune::measure::*
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc wave {name} {
+    global cases
+    read_wave [file join $cases $name]
+}
+
+# Frequency
+test frequency-tone "4.0 GHz tone reads 4.0 GHz, not half or twice" -body {
+    set f [frequency [wave tone_4g0.dat]]
+    near $f 4.0e9 4.0e6
+} -result 1
+
+test frequency-window "a window of the tone keeps its frequency" -body {
+    set f [frequency [window [wave tone_4g0.dat] 5e-9 12e-9]]
+    near $f 4.0e9 4.0e6
+} -result 1
+
+test frequency-doubled "a doubled output reads at the 2nd harmonic" -body {
+    set f [frequency [wave doubled_1st.dat]]
+    near $f 3.1e9 3.1e6
+} -result 1
+
+# The pulse train sits high a quarter of the time, so its mean is 0.25 and the
+# crossings come 5 ps into each 20 ps edge.
+test crossings-rise "rising crossings fall on the rising edges" -body {
+    set times [::dartune::measure::crossings [wave edges.dat] rise]
+    list [near [lindex $times 0] 0.095e-9 1e-12] [near [lindex $times 1] 0.495e-9 1e-12]
+} -result {1 1}
+
+test crossings-fall "falling crossings fall on the falling edges" -body {
+    set times [::dartune::measure::crossings [wave edges.dat] fall]
+    near [lindex $times 0] 0.205e-9 1e-12
+} -result 1
+
+test frequency-edge "a bad edge name is refused" -body {
+    frequency [wave edges.dat] both
+} -returnCodes error -match glob -result "edge must be*"
+
+test frequency-flat "a flat line has no frequency" -body {
+    set flat [dict create t {} v {}]
+    for {set k 0} {$k < 100} {incr k} {
+        dict lappend flat t [expr {$k * 1e-12}]
+        dict lappend flat v 0.5
+    }
+    frequency $flat
+} -returnCodes error -match glob -result "only 0 crossings*"
+
+# Harmonics
+test harmonics-levels "1st, 2nd and 3rd amplitudes of a doubled output" -body {
+    lassign [harmonics [wave doubled_1st.dat] 1.55e9] first second third
+    list [near $first 0.005 0.0002] [near $second 0.1 0.002] [near $third 0.002 0.0002]
+} -result {1 1 1}
+
+test harmonics-order "the 1st and 3rd are told apart" -body {
+    lassign [harmonics [wave doubled_3rd.dat] 1.55e9] first second third
+    list [near $first 0.002 0.0002] [near $third 0.005 0.0002]
+} -result {1 1}
+
+test harmonics-tone "a pure 4.0 GHz tone taken as 2nd of 2.0 GHz" -body {
+    lassign [harmonics [wave tone_4g0.dat] 2.0e9] first second third
+    list [expr {$first < 1e-4}] [near $second 0.1 0.002] [expr {$third < 1e-4}]
+} -result {1 1 1}
+
+test harmonics-short "a window under four periods is refused" -body {
+    harmonics [window [wave tone_4g0.dat] 0 1.5e-9] 2.0e9
+} -returnCodes error -match glob -result "window spans*"
+
+test suppression-first "the 1st sets suppression when it is larger" -body {
+    near [suppression_db 0.005 0.1 0.002] 26.02 0.01
+} -result 1
+
+test suppression-third "the 3rd sets suppression when it is larger" -body {
+    near [suppression_db 0.002 0.1 0.005] 26.02 0.01
+} -result 1
+
+test suppression-measured "both orders of a measured pair give the same figure" -body {
+    set a [suppression_db {*}[harmonics [wave doubled_1st.dat] 1.55e9]]
+    set b [suppression_db {*}[harmonics [wave doubled_3rd.dat] 1.55e9]]
+    list [near $a 26.02 0.3] [near $b 26.02 0.3]
+} -result {1 1}
+
+test suppression-sign "a 2nd below the 1st gives a negative figure" -body {
+    expr {[suppression_db 0.1 0.01 0.0] < 0}
+} -result 1
+
+test smallest-orders "the smallest of three, wherever it stands" -body {
+    list [smallest {0.08 0.09 0.1}] [smallest {0.1 0.08 0.09}] [smallest {0.09 0.1 0.08}]
+} -result {0.08 0.08 0.08}
+
+test smallest-empty "no values, no pick" -body {
+    smallest {}
+} -returnCodes error -result "no values to pick from"
+
+# Band and calibration
+test coverage-full "a span past both edges covers the band" -body {
+    coverage 2.9e9 5.3e9
+} -result 100.0
+
+test coverage-part "a span short at the top" -body {
+    near [coverage 3.0e9 4.05e9] 50.0 0.01
+} -result 1
+
+test coverage-low "a span short at the bottom" -body {
+    near [coverage 4.05e9 5.2e9] 50.0 0.01
+} -result 1
+
+test coverage-swapped "a falling tuning curve is refused" -body {
+    coverage 5.3e9 2.9e9
+} -returnCodes error -match glob -result "*below that at the bottom*"
+
+test coverage-outside "a span outside the band covers nothing" -body {
+    coverage 5.5e9 6.0e9
+} -result 0.0
+
+test cal-error-signs "errors above and below the target read the same" -body {
+    list [near [cal_error 4.2e9] 5.0 1e-9] [near [cal_error 3.8e9] 5.0 1e-9]
+} -result {1 1}
+
+test cal-error-scale "error is a percentage of 4.0 GHz" -body {
+    near [cal_error 4.04e9] 1.0 1e-9
+} -result 1
+
+# Broken input
+test read-missing "a missing wave file fails" -body {
+    wave no_such_file.dat
+} -returnCodes error -match glob -result "*is missing"
+
+test read-empty "an empty wave file fails" -body {
+    wave empty.dat
+} -returnCodes error -match glob -result "*holds 0 samples*"
+
+test read-garbled "a garbled line fails with its number" -body {
+    wave bad_text.dat
+} -returnCodes error -match glob -result "*line 3 is not numeric*"
+
+test read-time "time that steps back fails" -body {
+    wave bad_time.dat
+} -returnCodes error -match glob -result "*time does not increase"
+
+cleanupTests

@@ -1,0 +1,35 @@
+#!/usr/bin/env tclsh
+# Figures of the chain bench from the output wave that its deck wrote
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tools]
+package require dartune::measure
+namespace import ::dartune::measure::*
+
+# Windows of the deck's schedule: reset released at 20 ns, vtune at 0.6 V until
+# 430 ns, 0.2 V until 460 ns, then 1.0 V.
+set windows {
+    cal  {412e-9 428e-9}
+    low  {445e-9 459e-9}
+    high {475e-9 489e-9}
+}
+
+if {[catch {
+    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+    set wave [read_wave [file join $folder chain_out.dat]]
+    foreach {name span} $windows {
+        set f($name) [frequency [window $wave {*}$span]]
+    }
+    set figures [list \
+        cal_err_pct [cal_error $f(cal)] \
+        f_cal_ghz [expr {$f(cal) / 1e9}] \
+        f_low_ghz [expr {$f(low) / 1e9}] \
+        f_high_ghz [expr {$f(high) / 1e9}] \
+        cover_pct [coverage $f(low) $f(high)]]
+} message]} {
+    puts stderr "chain: $message"
+    exit 1
+}
+foreach {name value} $figures {
+    puts [format "%s = %.4f" $name $value]
+}

@@ -1,0 +1,59 @@
+#!/usr/bin/env tclsh
+# Figures of the harm bench from the plateaus that its deck wrote
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tools]
+package require dartune::measure
+namespace import ::dartune::measure::*
+
+# Plateaus of the deck's schedule, each after 10 ns of settling
+set plateaus {
+    3g1 {20e-9 50e-9}
+    4g0 {60e-9 90e-9}
+    5g0 {100e-9 130e-9}
+}
+
+if {[catch {
+    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+    if {![info exists env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set, no supply for the power figure"
+    }
+    set output [read_wave [file join $folder harm_out.dat]]
+    set supply [read_wave [file join $folder harm_supply.dat]]
+
+    set amplitudes {}
+    foreach {name span} $plateaus {
+        set piece [window $output {*}$span]
+        set f_out [frequency $piece]
+        lassign [harmonics $piece [expr {$f_out / 2.0}]] first second third
+        set f($name) $f_out
+        set sup($name) [suppression_db $first $second $third]
+        lappend amplitudes $second
+    }
+
+    # mean supply current over the 5.0 GHz plateau
+    set piece [window $supply {*}[dict get $plateaus 5g0]]
+    set times [dict get $piece t]
+    set current [dict get $piece v]
+    set charge 0.0
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        set dt [expr {[lindex $times $k] - [lindex $times $k-1]}]
+        set charge [expr {$charge + 0.5 * $dt * ([lindex $current $k] + [lindex $current $k-1])}]
+    }
+    set mean [expr {abs($charge) / ([lindex $times end] - [lindex $times 0])}]
+
+    set figures [list \
+        f_3g1_ghz [expr {$f(3g1) / 1e9}] \
+        f_4g0_ghz [expr {$f(4g0) / 1e9}] \
+        f_5g0_ghz [expr {$f(5g0) / 1e9}] \
+        sup_3g1_db $sup(3g1) \
+        sup_5g0_db $sup(5g0) \
+        amp_min_mv [expr {1000.0 * [smallest $amplitudes]}] \
+        power_5g0_mw [expr {1000.0 * $mean * $env(SIGNOFF_VDD)}]]
+} message]} {
+    puts stderr "harm: $message"
+    exit 1
+}
+foreach {name value} $figures {
+    puts [format "%s = %.4f" $name $value]
+}
