@@ -1,0 +1,171 @@
+dartune_doubler and dartune_buffer: doubled wave at dbl and into 50 ohm, with tail and duty skews
+
+.param fc=2.5g amp=0.15 duty=0.5 plate=0.6 edge=30p enlow=vdd
+.param per={1/fc} trise={duty/fc}
+
+* supplies, one per block for the current figures; the output stage draws through the choke
+vdd vdd 0 {vdd}
+vdbl vdd_dbl 0 {vdd}
+vbuf vdd_buf 0 {vdd}
+vout vdd_out 0 {vdd}
+
+* vbias diode as in the vtoi
+ibias vdd vbias 50u
+xmbias vbias vbias 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1
+
+* enable from a CMOS driver, high from the start unless enlow is 0
+ven en_src 0 pwl(0 {enlow} 1n {enlow} 1.05n {vdd})
+ren en_src en 200
+
+* plate sawtooths in opposite phase, 300 ohm each; their difference is a triangle of +-amp
+vsp sp_src 0 pwl(0 {plate-amp} {edge} {plate} {trise} {plate} {trise+edge} {plate+amp} {per} {plate-amp}) r=0
+vsn sn_src 0 pwl(0 {plate} {edge} {plate+amp} {trise} {plate-amp} {trise+edge} {plate} {per} {plate}) r=0
+rsp sp_src sp 300
+rsn sn_src sn 300
+
+xdbl vdd_dbl 0 vbias en sp sn dbl dartune_doubler
+xbuf vdd_buf 0 en dbl rf_out dartune_buffer
+
+* prescaler input on dbl, off as after calibration
+xpre vdd 0 0 dbl clk_div dartune_prescaler
+
+* pad, Q 10 choke to vdd, 50 ohm through 10 pF
+cpad rf_out 0 200f
+lchoke vdd_out choke 10n
+rchoke choke rf_out 25.1
+cblock rf_out load 10p
+rload load 0 50
+
+.control
+set num_threads=1
+let fail = 0
+
+* run list: name, fc, amp, duty, tail skew
+let nrun = 9
+compose fcs values 1.55e9 2.5e9 1.55e9 1.55e9 1.55e9 1.55e9 2.5e9 2.5e9 2.5e9
+compose amps values 0.15 0.15 0.15 0.15 0.15 0.15 0.1 0.2 0.3
+compose duties values 0.5 0.5 0.5 0.5 0.495 0.505 0.5 0.5 0.5
+compose skews values 1 1 1.015 0.985 1 1 1 1 1
+let mult0 = @n.xdbl.xm5.nsg13_lv_nmos[mult]
+
+let k = 0
+while k < nrun
+  let f = fcs[k]
+  let a = amps[k]
+  let d = duties[k]
+  let sk = skews[k]
+  alterparam fc = $&f
+  alterparam amp = $&a
+  alterparam duty = $&d
+  reset
+  alter @n.xdbl.xm5.nsg13_lv_nmos[mult] = $&sk
+  let tset = 10e-9
+  let tstop = tset + 10/f
+  tran 2p $&tstop 5e-9
+  linearize v(dbl) v(load) i(vdbl) i(vbuf) i(vout)
+  let t = time
+  let om = 2*pi*f
+  let win = t ge tset
+  let fw = mean(win)
+
+  let vd = v(dbl)
+  let vl = v(load)
+  let dh1 = 2*sqrt((mean(vd*win*cos(om*t))/fw)^2 + (mean(vd*win*sin(om*t))/fw)^2)
+  let dh2 = 2*sqrt((mean(vd*win*cos(2*om*t))/fw)^2 + (mean(vd*win*sin(2*om*t))/fw)^2)
+  let dh3 = 2*sqrt((mean(vd*win*cos(3*om*t))/fw)^2 + (mean(vd*win*sin(3*om*t))/fw)^2)
+  let lh1 = 2*sqrt((mean(vl*win*cos(om*t))/fw)^2 + (mean(vl*win*sin(om*t))/fw)^2)
+  let lh2 = 2*sqrt((mean(vl*win*cos(2*om*t))/fw)^2 + (mean(vl*win*sin(2*om*t))/fw)^2)
+  let lh3 = 2*sqrt((mean(vl*win*cos(3*om*t))/fw)^2 + (mean(vl*win*sin(3*om*t))/fw)^2)
+  let ddc = mean(vd*win)/fw
+  let sup = 20*log10(lh2/max(lh1, lh3))
+  let sup_dbl = 20*log10(dh2/max(dh1, dh3))
+  let h1 = 20*log10(lh1/lh2)
+  let h3 = 20*log10(lh3/lh2)
+  let dbl_mv = 1000*dh2
+  let load_mv = 1000*lh2
+  let idbl = -1000*mean(i(vdbl)*win)/fw
+  let ibuf = -1000*mean((i(vbuf) + i(vout))*win)/fw
+  if lh2 < 1e-3
+    let fail = 1
+  end
+  if dh2 < 1e-3
+    let fail = 1
+  end
+
+  if k = 0
+    echo "dbl_2f_mv_3g1 = $&dbl_mv"
+    echo "load_2f_mv_3g1 = $&load_mv"
+    echo "h1_db_3g1 = $&h1"
+    echo "h3_db_3g1 = $&h3"
+    echo "sup_3g1_db = $&sup"
+    echo "sup_dbl_3g1_db = $&sup_dbl"
+    echo "dbl_dc_v = $&ddc"
+  end
+  if k = 1
+    echo "dbl_2f_mv_5g0 = $&dbl_mv"
+    echo "load_2f_mv_5g0 = $&load_mv"
+    echo "h1_db_5g0 = $&h1"
+    echo "h3_db_5g0 = $&h3"
+    echo "sup_5g0_db = $&sup"
+    echo "sup_dbl_5g0_db = $&sup_dbl"
+    echo "idd_doubler_ma = $&idbl"
+    echo "idd_buffer_ma = $&ibuf"
+  end
+  if k = 2
+    echo "sup_tail_plus_db = $&sup"
+  end
+  if k = 3
+    echo "sup_tail_minus_db = $&sup"
+  end
+  if k = 4
+    echo "sup_duty_minus_db = $&sup"
+  end
+  if k = 5
+    echo "sup_duty_plus_db = $&sup"
+  end
+  if k = 6
+    echo "load_2f_mv_5g0_drive100 = $&load_mv"
+    echo "dbl_2f_mv_5g0_drive100 = $&dbl_mv"
+  end
+  if k = 7
+    echo "load_2f_mv_5g0_drive200 = $&load_mv"
+    echo "dbl_2f_mv_5g0_drive200 = $&dbl_mv"
+  end
+  if k = 8
+    echo "load_2f_mv_5g0_drive300 = $&load_mv"
+    echo "dbl_2f_mv_5g0_drive300 = $&dbl_mv"
+  end
+  let k = k + 1
+end
+
+* enable: cell gate and buffer output gate bias 10 ns after en rises at 1 ns, no drive
+alterparam amp = 0
+alterparam enlow = 0
+reset
+alter @n.xdbl.xm5.nsg13_lv_nmos[mult] = 1
+tran 5p 41n
+linearize v(xdbl.gp) v(xbuf.og)
+let last = length(time) - 1
+let at11 = 11e-9/5e-12
+let gerr = 1000*abs(v(xdbl.gp)[at11] - v(xdbl.gp)[last])
+let oerr = 1000*abs(v(xbuf.og)[at11] - v(xbuf.og)[last])
+echo "gate_err_10ns_mv = $&gerr"
+echo "out_gate_err_10ns_mv = $&oerr"
+let tcross = 0
+let j = last
+while j > 0
+  if abs(v(xdbl.gp)[j] - v(xdbl.gp)[last]) > 0.005
+    let tcross = time[j] - 1e-9
+    break
+  end
+  let j = j - 1
+end
+let tns = tcross*1e9
+echo "gate_settle_5mv_ns = $&tns"
+
+if fail > 0
+  echo "a harmonic measure found no signal"
+  quit 1
+end
+.endc
+.end
