@@ -7,7 +7,7 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist clean
+.PHONY: all netlist chain test clean
 
 all: netlist
 
@@ -20,6 +20,14 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) -o ../$(@D) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
+
+# calibrated band at typical, whole IP with its logic
+chain: all
+	signoff sim signoff/dartune.toml chain --corner tt
+
+# own tests, then the whole sign-off
+test: all
+	tests/run
 
 clean:
 	rm -rf $(BUILD)

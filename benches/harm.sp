@@ -24,8 +24,8 @@ rtrim2 t2 trim2 1k
 rtrim1 t1 trim1 1k
 rtrim0 t0 trim0 1k
 
-* tuning input: three plateaus of 40 ns
-vtune tune_source 0 pwl(0 {vt1} 50n {vt1} 50.5n {vt2} 90n {vt2} 90.5n {vt3})
+* tuning input: start-up, then three plateaus of 40 ns
+vtune tune_source 0 pwl(0 {vt1} 75n {vt1} 75.5n {vt2} 115n {vt2} 115.5n {vt3})
 rtune tune_source vtune 1k
 
 xdut vdd 0 vtune trim3 trim2 trim1 trim0 en pre_en rf_out clk_div dartune_analog
@@ -41,12 +41,16 @@ rload load 0 50
 set num_threads=1
 save v(xdut.xcore.sp) v(xdut.xcore.sn)
 
+* Each tran makes a new plot, so results that must outlive it are kept in
+* variables (set NAME = "$&vector").
+
 * core frequency at code 8 and mid-range
-tran 5p 20n 8n
+* The core is held for about 14 ns after enable and steady by about 30 ns.
+tran 5p 40n 30n
 let diff = v(xdut.xcore.sp) - v(xdut.xcore.sn)
 meas tran first when diff=0 rise=2
-meas tran last when diff=0 rise=12
-let fc_code8 = 10 / (last - first)
+meas tran last when diff=0 rise=7
+let fc_code8 = 5 / (last - first)
 
 * code for 4.0 GHz, since frequency goes as 16 + code
 let code = floor(24 * 2.0e9 / fc_code8 - 16 + 0.5)
@@ -60,31 +64,45 @@ let bit3 = floor(code / 8)
 let bit2 = floor((code - 8 * bit3) / 4)
 let bit1 = floor((code - 8 * bit3 - 4 * bit2) / 2)
 let bit0 = code - 8 * bit3 - 4 * bit2 - 2 * bit1
+set code = "$&code"
+set fc_code8 = "$&fc_code8"
 alterparam b3 = $&bit3
 alterparam b2 = $&bit2
 alterparam b1 = $&bit1
 alterparam b0 = $&bit0
 
 * tuning curve at that code: bottom, middle, top
-let points = vector(3)
-let tunes = vector(3)
-let tunes[0] = 0.2
-let tunes[1] = 0.6
-let tunes[2] = 1.0
-let index = 0
-while index < 3
-  let value = tunes[index]
-  alterparam vt1 = $&value
-  reset
-  tran 5p 20n 8n
-  let diff = v(xdut.xcore.sp) - v(xdut.xcore.sn)
-  meas tran first when diff=0 rise=2
-  meas tran last when diff=0 rise=12
-  let points[index] = 10 / (last - first)
-  let index = index + 1
-end
+alterparam vt1 = 0.2
+reset
+tran 5p 40n 30n
+let diff = v(xdut.xcore.sp) - v(xdut.xcore.sn)
+meas tran first when diff=0 rise=2
+meas tran last when diff=0 rise=7
+let fc = 5 / (last - first)
+set fc_low = "$&fc"
+
+alterparam vt1 = 0.6
+reset
+tran 5p 40n 30n
+let diff = v(xdut.xcore.sp) - v(xdut.xcore.sn)
+meas tran first when diff=0 rise=2
+meas tran last when diff=0 rise=7
+let fc = 5 / (last - first)
+set fc_mid = "$&fc"
+
+alterparam vt1 = 1.0
+reset
+tran 5p 40n 30n
+let diff = v(xdut.xcore.sp) - v(xdut.xcore.sn)
+meas tran first when diff=0 rise=2
+meas tran last when diff=0 rise=7
+let fc = 5 / (last - first)
+set fc_high = "$&fc"
 
 * tuning inputs for 1.55, 2.0 and 2.5 GHz in the core, by linear interpolation
+let low = $fc_low
+let mid = $fc_mid
+let high = $fc_high
 let targets = vector(3)
 let targets[0] = 1.55e9
 let targets[1] = 2.0e9
@@ -93,10 +111,10 @@ let settings = vector(3)
 let index = 0
 while index < 3
   let target = targets[index]
-  if target < points[1]
-    let setting = 0.2 + 0.4 * (target - points[0]) / (points[1] - points[0])
+  if target < mid
+    let setting = 0.2 + 0.4 * (target - low) / (mid - low)
   else
-    let setting = 0.6 + 0.4 * (target - points[1]) / (points[2] - points[1])
+    let setting = 0.6 + 0.4 * (target - mid) / (high - mid)
   end
   if setting < 0.2
     let setting = 0.2
@@ -107,13 +125,15 @@ while index < 3
   let settings[index] = setting
   let index = index + 1
 end
-let fc_low_ghz = points[0] / 1e9
-let fc_mid_ghz = points[1] / 1e9
-let fc_high_ghz = points[2] / 1e9
+let code = $code
+let fc_code8_ghz = $fc_code8 / 1e9
+let fc_low_ghz = low / 1e9
+let fc_mid_ghz = mid / 1e9
+let fc_high_ghz = high / 1e9
 let vt_3g1 = settings[0]
 let vt_4g0 = settings[1]
 let vt_5g0 = settings[2]
-print code fc_low_ghz fc_mid_ghz fc_high_ghz vt_3g1 vt_4g0 vt_5g0
+print code fc_code8_ghz fc_low_ghz fc_mid_ghz fc_high_ghz vt_3g1 vt_4g0 vt_5g0
 alterparam vt1 = $&vt_3g1
 alterparam vt2 = $&vt_4g0
 alterparam vt3 = $&vt_5g0
@@ -121,7 +141,7 @@ reset
 
 * three plateaus
 save v(load) i(vsupply)
-tran 5p 130n 0 5p
+tran 5p 155n 0 5p
 linearize v(load) i(vsupply)
 wrdata harm_out.dat v(load)
 wrdata harm_supply.dat i(vsupply)

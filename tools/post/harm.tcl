@@ -6,11 +6,11 @@ lappend auto_path [file join $root tools]
 package require dartune::measure
 namespace import ::dartune::measure::*
 
-# Plateaus of the deck's schedule, each after 10 ns of settling
+# Plateaus of the deck's schedule, each after at least 10 ns of settling
 set plateaus {
-    3g1 {20e-9 50e-9}
-    4g0 {60e-9 90e-9}
-    5g0 {100e-9 130e-9}
+    3g1 {45e-9 75e-9}
+    4g0 {85e-9 115e-9}
+    5g0 {125e-9 155e-9}
 }
 
 if {[catch {
