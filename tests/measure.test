@@ -57,7 +57,25 @@ test frequency-flat "a flat line has no frequency" -body {
         dict lappend flat v 0.5
     }
     frequency $flat
-} -returnCodes error -match glob -result "only 0 crossings*"
+} -returnCodes error -match glob -result "swing of 0 V*"
+
+test frequency-noise "microvolt noise on a stopped output has no frequency" -body {
+    set quiet [dict create t {} v {}]
+    for {set k 0} {$k < 2000} {incr k} {
+        dict lappend quiet t [expr {$k * 5e-12}]
+        dict lappend quiet v [expr {1e-6 * sin(2 * acos(-1.0) * 4e9 * $k * 5e-12)}]
+    }
+    frequency $quiet
+} -returnCodes error -match glob -result "swing of * no signal to measure"
+
+test frequency-few "a slow wave with two crossings in the window has no frequency" -body {
+    set slow [dict create t {} v {}]
+    for {set k 0} {$k < 2000} {incr k} {
+        dict lappend slow t [expr {$k * 1e-12}]
+        dict lappend slow v [expr {0.1 * sin(2 * acos(-1.0) * 1e9 * $k * 1e-12)}]
+    }
+    frequency $slow
+} -returnCodes error -match glob -result "only * crossings*"
 
 # Harmonics
 test harmonics-levels "1st, 2nd and 3rd amplitudes of a doubled output" -body {

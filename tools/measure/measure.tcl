@@ -90,9 +90,16 @@ proc ::dartune::measure::crossings {wave {edge rise}} {
     return $result
 }
 
-proc ::dartune::measure::frequency {wave {edge rise}} {
+# A wave whose swing is under floor volts is taken as no signal, so that
+# numerical noise on a stopped output never reads as a frequency.
+proc ::dartune::measure::frequency {wave {edge rise} {floor 1e-3}} {
     if {$edge ni {rise fall}} {
         error "edge must be rise or fall, not $edge"
+    }
+    set values [dict get $wave v]
+    set swing [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    if {$swing < $floor} {
+        error [format "swing of %.3g V is under %.3g V, no signal to measure" $swing $floor]
     }
     set times [crossings $wave $edge]
     if {[llength $times] < 3} {
