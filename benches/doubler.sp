@@ -1,6 +1,6 @@
 dartune_doubler and dartune_buffer: doubled wave at dbl and into 50 ohm, with tail and duty skews
 
-.param fc=2.5g amp=0.15 duty=0.5 plate=0.6 edge=30p enlow=vdd
+.param fc=2.5g amp=0.13 duty=0.5 plate=0.6 edge=30p enlow=vdd
 .param per={1/fc} trise={duty/fc}
 
 * supplies, one per block for the current figures; the output stage draws through the choke
@@ -41,11 +41,11 @@ set num_threads=1
 let fail = 0
 
 * run list: name, fc, amp, duty, tail skew
-let nrun = 9
-compose fcs values 1.55e9 2.5e9 1.55e9 1.55e9 1.55e9 1.55e9 2.5e9 2.5e9 2.5e9
-compose amps values 0.15 0.15 0.15 0.15 0.15 0.15 0.1 0.2 0.3
-compose duties values 0.5 0.5 0.5 0.5 0.495 0.505 0.5 0.5 0.5
-compose skews values 1 1 1.015 0.985 1 1 1 1 1
+let nrun = 8
+compose fcs values 1.55e9 2.5e9 1.55e9 1.55e9 1.55e9 1.55e9 2.5e9 2.5e9
+compose amps values 0.13 0.13 0.13 0.13 0.13 0.13 0.1 0.17
+compose duties values 0.5 0.5 0.5 0.5 0.495 0.505 0.5 0.5
+compose skews values 1 1 1.015 0.985 1 1 1 1
 let mult0 = @n.xdbl.xm5.nsg13_lv_nmos[mult]
 
 let k = 0
@@ -59,9 +59,9 @@ while k < nrun
   alterparam duty = $&d
   reset
   alter @n.xdbl.xm5.nsg13_lv_nmos[mult] = $&sk
-  let tset = 10e-9
+  let tset = 20e-9
   let tstop = tset + 10/f
-  tran 2p $&tstop 5e-9
+  tran 2p $&tstop 15e-9
   linearize v(dbl) v(load) i(vdbl) i(vbuf) i(vout)
   let t = time
   let om = 2*pi*f
@@ -128,12 +128,8 @@ while k < nrun
     echo "dbl_2f_mv_5g0_drive100 = $&dbl_mv"
   end
   if k = 7
-    echo "load_2f_mv_5g0_drive200 = $&load_mv"
-    echo "dbl_2f_mv_5g0_drive200 = $&dbl_mv"
-  end
-  if k = 8
-    echo "load_2f_mv_5g0_drive300 = $&load_mv"
-    echo "dbl_2f_mv_5g0_drive300 = $&dbl_mv"
+    echo "load_2f_mv_5g0_drive170 = $&load_mv"
+    echo "dbl_2f_mv_5g0_drive170 = $&dbl_mv"
   end
   let k = k + 1
 end

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {dartune_buffer: follower, pre-stage and open-drain cascode} -400 -340 0 0 0.4 0.4 {}
+T {Typed out by xschem/generate/doubler_buffer.py from its device list. Edit the list and rerun it.} -400 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -260 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -220 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -180 0 0 {name=p3 lab=en}
@@ -63,16 +64,16 @@ C {sg13g2_pr/rppd.sym} 780 260 0 0 {name=RB1 w=1e-6 l=11.4e-6 model=rppd body=vs
 C {lab_pin.sym} 780 230 0 1 {name=l133 lab=nb}
 C {lab_pin.sym} 780 290 0 1 {name=l134 lab=pg}
 T {3k gate bias, settles in 15 ns} 740 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MP l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MP l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 1 {name=l135 lab=pre}
 C {lab_pin.sym} 1020 260 0 0 {name=l136 lab=pg}
 C {lab_pin.sym} 1060 290 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 1060 260 0 1 {name=l138 lab=vss}
-T {pre-stage 2 mA} 1000 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1300 260 0 0 {name=RP w=2e-6 l=61.9e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {pre-stage 2.5 mA} 1000 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1300 260 0 0 {name=RP w=2e-6 l=52e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 230 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 1300 290 0 1 {name=l140 lab=pre}
-T {220 ohm, pole near 6 GHz} 1260 320 0 0 0.2 0.2 {}
+T {185 ohm, pre near 0.74 V} 1260 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 490 0 1 {name=l141 lab=pre}
 C {lab_pin.sym} 0 550 0 1 {name=l142 lab=og}
@@ -81,13 +82,13 @@ C {sg13g2_pr/rppd.sym} 260 520 0 0 {name=RB2 w=1e-6 l=7.5e-6 model=rppd body=vss
 C {lab_pin.sym} 260 490 0 1 {name=l143 lab=nb}
 C {lab_pin.sym} 260 550 0 1 {name=l144 lab=og}
 T {2k gate bias} 220 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=MO l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=MO l=0.13u w=130u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 490 0 1 {name=l145 lab=oc}
 C {lab_pin.sym} 500 520 0 0 {name=l146 lab=og}
 C {lab_pin.sym} 540 550 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 540 520 0 1 {name=l148 lab=vss}
-T {output 5 mA at 50 uA/um} 480 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=MC l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output 6.5 mA at 50 uA/um} 480 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=MC l=0.13u w=130u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 490 0 1 {name=l149 lab=rf_out}
 C {lab_pin.sym} 760 520 0 0 {name=l150 lab=vdd}
 C {lab_pin.sym} 800 550 0 1 {name=l151 lab=oc}

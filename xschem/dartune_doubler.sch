@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {dartune_doubler: unbalanced Gilbert doubler, output from the small devices} -400 -340 0 0 0.4 0.4 {}
+T {Typed out by xschem/generate/doubler_buffer.py from its device list. Edit the list and rerun it.} -400 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -260 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -220 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -180 0 0 {name=p3 lab=vbias}
@@ -46,12 +47,12 @@ C {lab_pin.sym} 1320 30 0 1 {name=l121 lab=pd}
 C {lab_pin.sym} 1280 0 0 0 {name=l122 lab=pd}
 C {lab_pin.sym} 1320 -30 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 1320 0 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MP2 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MP2 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l125 lab=vg}
 C {lab_pin.sym} -20 260 0 0 {name=l126 lab=pd}
 C {lab_pin.sym} 20 230 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} 20 260 0 1 {name=l128 lab=vdd}
-T {200 uA into the gate-bias replica} -40 320 0 0 0.2 0.2 {}
+T {400 uA into the gate-bias replica, charges the coupling caps at enable} -40 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MP3 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 290 0 1 {name=l129 lab=nt}
 C {lab_pin.sym} 240 260 0 0 {name=l130 lab=pd}
@@ -75,16 +76,16 @@ C {lab_pin.sym} 1060 230 0 1 {name=l141 lab=nt}
 C {lab_pin.sym} 1020 260 0 0 {name=l142 lab=enb}
 C {lab_pin.sym} 1060 290 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1060 260 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 0 {name=MR l=0.13u w=19.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 0 {name=MR l=0.13u w=38.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 1 {name=l145 lab=vg}
 C {lab_pin.sym} 1280 260 0 0 {name=l146 lab=vg}
 C {lab_pin.sym} 1320 290 0 1 {name=l147 lab=sr}
 C {lab_pin.sym} 1320 260 0 1 {name=l148 lab=vss}
 T {large-device density at rest} 1260 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=RS w=1e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=RS w=2e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 490 0 1 {name=l149 lab=sr}
 C {lab_pin.sym} 0 550 0 1 {name=l150 lab=vss}
-T {1.5k, puts the tail drains near 0.3 V} -40 580 0 0 0.2 0.2 {}
+T {750 ohm, puts the tail drains near 0.3 V} -40 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 520 0 0 {name=CIP model=cap_cmim w=14.2e-6 l=14.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 490 0 1 {name=l151 lab=sp}
 C {lab_pin.sym} 260 550 0 1 {name=l152 lab=ip}
@@ -92,11 +93,11 @@ T {0.3 pF, 6x the preamp gate} 220 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 520 0 0 {name=CIN model=cap_cmim w=14.2e-6 l=14.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 490 0 1 {name=l153 lab=sn}
 C {lab_pin.sym} 520 550 0 1 {name=l154 lab=in}
-C {sg13g2_pr/rppd.sym} 780 520 0 0 {name=RIP w=1e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 520 0 0 {name=RIP w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 490 0 1 {name=l155 lab=vg}
 C {lab_pin.sym} 780 550 0 1 {name=l156 lab=ip}
-T {1.2k gate bias} 740 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 520 0 0 {name=RIN w=1e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3k gate bias, passes 0.9 of the plate swing at 1.55 GHz} 740 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 520 0 0 {name=RIN w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 490 0 1 {name=l157 lab=vg}
 C {lab_pin.sym} 1040 550 0 1 {name=l158 lab=in}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=M7 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -116,11 +117,11 @@ C {lab_pin.sym} 240 780 0 0 {name=l168 lab=nt}
 C {lab_pin.sym} 280 810 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 280 780 0 1 {name=l170 lab=vss}
 T {preamp tail 1.25 mA} 220 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 520 780 0 0 {name=RPA w=1e-6 l=63.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 520 780 0 0 {name=RPA w=1e-6 l=113e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 750 0 1 {name=l171 lab=vdd}
 C {lab_pin.sym} 520 810 0 1 {name=l172 lab=on}
-T {450 ohm, preamp gain near 2} 480 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 780 780 0 0 {name=RPB w=1e-6 l=63.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {800 ohm, plate to cell gate gain 1.5 to 1.6} 480 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 780 780 0 0 {name=RPB w=1e-6 l=113e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 750 0 1 {name=l173 lab=vdd}
 C {lab_pin.sym} 780 810 0 1 {name=l174 lab=op}
 C {sg13g2_pr/cap_cmim.sym} 1040 780 0 0 {name=CCP model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
@@ -173,10 +174,10 @@ C {lab_pin.sym} 240 1300 0 0 {name=l204 lab=nt}
 C {lab_pin.sym} 280 1330 0 1 {name=l205 lab=vss}
 C {lab_pin.sym} 280 1300 0 1 {name=l206 lab=vss}
 T {1 mA tail} 220 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 520 1300 0 0 {name=RL w=0.5e-6 l=108e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 520 1300 0 0 {name=RL w=0.5e-6 l=93.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1270 0 1 {name=l207 lab=vdd}
 C {lab_pin.sym} 520 1330 0 1 {name=l208 lab=dbl}
-T {1.5k load of the small drains} 480 1360 0 0 0.2 0.2 {}
+T {1.3k load of the small drains, dbl near 0.86 V when driven} 480 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 780 1300 0 0 {name=RL2 w=2e-6 l=56e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 1270 0 1 {name=l209 lab=vdd}
 C {lab_pin.sym} 780 1330 0 1 {name=l210 lab=dl}
