@@ -103,3 +103,30 @@ added S1 and S2, which were then checked by simulation.
      - minor
      - The cap reads 6.0 GHz, inside the counter's 6.2 GHz constraint.
      - chain at ff_hot.
+   * - S1
+     - The multivibrator flips when its loop gain reaches one, long before the
+       capacitor reaches V_sw, so a 120 to 150 mV swing gives a triangle of only
+       24 to 48 mV, and with the triode loads the balanced state can be stable.
+     - serious
+     - Held. With the planned sizes at tt the multivibrator did not oscillate at
+       150 or 173 mV of swing, barely at 205 mV (12 mV triangle), and gave a
+       144 mV triangle at 256 mV. V_sw is now about 0.43 V at tt from a
+       beta-multiplier current through rppd, so it follows n V_T with
+       temperature, the load fingers are narrower, and the timing capacitor is
+       0.36 pF. The R1 ratio no longer reads the replica's density, because the
+       switches never reach the fully switched state (0.33 to 0.47 with the
+       doubler as load).
+     - startup (startup_ns, the triangle amplitude it prints), loop, and the
+       multivibrator runs in doc/failures.md.
+   * - S2
+     - No device size gives the doubler 120 mV at dbl with 1.0 mA tails and
+       15 fF on dbl, because devices that fit the plate and dbl budgets run in
+       strong inversion, where a +-150 mV drive gives about 0.08 I of 2f.
+     - serious
+     - Held, and worse than estimated: 0.025 I (24 to 33 mV at dbl at
+       5.0 GHz). Lower tails do not help, since the 2f voltage goes with the
+       square of the drive. A resistor-loaded NMOS preamp inside the doubler
+       now lifts the plate triangle before the squarer, and the buffer's
+       pre-stage and output stage carry more current. harm at tt gives
+       120 mV at 5.0 GHz into 50 ohm at 22.0 mW.
+     - harm.amp_min_mv and harm.power_5g0_mw; the doubler bench.
