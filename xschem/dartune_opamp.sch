@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {dartune_opamp: two-stage Miller op-amp with nulling resistor} -400 -320 0 0 0.4 0.4 {}
+T {Typed out by xschem/generate/cco.py. Edit its device lists and rerun it.} -400 -360 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -240 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -210 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -180 0 0 {name=p3 lab=inp}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {dartune_replica: one mvb side at half width and full tail, switch held on} -400 -320 0 0 0.4 0.4 {}
+T {Typed out by xschem/generate/cco.py. Edit its device lists and rerun it.} -400 -360 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -240 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -210 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -180 0 0 {name=p3 lab=vtail}
@@ -28,87 +29,93 @@ C {lab_pin.sym} 200 0 0 0 {name=l6 lab=vtail}
 C {lab_pin.sym} 240 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 240 0 0 1 {name=l8 lab=vss}
 T {one full mvb tail} 180 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 440 0 0 0 {name=RF w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 440 -30 0 0 {name=l9 lab=vctl}
-C {lab_pin.sym} 440 30 0 0 {name=l10 lab=vload}
-T {vload filter, 2.1k} 400 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 660 0 0 0 {name=CF model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 0 {name=l11 lab=vload}
-C {lab_pin.sym} 660 30 0 0 {name=l12 lab=vdd}
-T {0.5 pF to vdd} 620 50 0 0 0.2 0.2 {}
-C {capa.sym} 880 0 0 0 {name=CW1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 880 -30 0 0 {name=l13 lab=vrep}
-C {lab_pin.sym} 880 30 0 0 {name=l14 lab=vss}
-T {estimated wire load} 840 50 0 0 0.2 0.2 {}
-C {capa.sym} 1100 0 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1100 -30 0 0 {name=l15 lab=vload}
-C {lab_pin.sym} 1100 30 0 0 {name=l16 lab=vss}
-T {estimated wire load, runs to the mvb} 1060 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 0 0 0 {name=MTX l=0.6u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 -30 0 1 {name=l9 lab=rs}
+C {lab_pin.sym} 420 0 0 0 {name=l10 lab=vtail}
+C {lab_pin.sym} 460 30 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 460 0 0 1 {name=l12 lab=vss}
+T {half of the mvb regeneration tail} 400 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 660 0 0 0 {name=RF w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 -30 0 0 {name=l13 lab=vctl}
+C {lab_pin.sym} 660 30 0 0 {name=l14 lab=vload}
+T {vload filter, 2.1k} 620 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 880 0 0 0 {name=CF model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 880 -30 0 0 {name=l15 lab=vload}
+C {lab_pin.sym} 880 30 0 0 {name=l16 lab=vdd}
+T {0.5 pF to vdd} 840 50 0 0 0.2 0.2 {}
+C {capa.sym} 1100 0 0 0 {name=CW1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1100 -30 0 0 {name=l17 lab=vrep}
+C {lab_pin.sym} 1100 30 0 0 {name=l18 lab=vss}
+T {estimated wire load} 1060 50 0 0 0.2 0.2 {}
+C {capa.sym} 1320 0 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1320 -30 0 0 {name=l19 lab=vload}
+C {lab_pin.sym} 1320 30 0 0 {name=l20 lab=vss}
+T {estimated wire load, runs to the mvb} 1280 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=ML0 l=0.13u w=9.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 250 0 1 {name=l17 lab=vrep}
-C {lab_pin.sym} -20 220 0 0 {name=l18 lab=vctl}
-C {lab_pin.sym} 20 190 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 20 220 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 20 250 0 1 {name=l21 lab=vrep}
+C {lab_pin.sym} -20 220 0 0 {name=l22 lab=vctl}
+C {lab_pin.sym} 20 190 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 20 220 0 1 {name=l24 lab=vdd}
 T {half-width copies of the mvb fingers} -40 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 220 0 0 {name=ML3 l=0.13u w=4.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 250 0 1 {name=l21 lab=vrep}
-C {lab_pin.sym} 200 220 0 0 {name=l22 lab=g3}
-C {lab_pin.sym} 240 190 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 240 220 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 240 250 0 1 {name=l25 lab=vrep}
+C {lab_pin.sym} 200 220 0 0 {name=l26 lab=g3}
+C {lab_pin.sym} 240 190 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 240 220 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 220 0 0 {name=ML2 l=0.13u w=2.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 250 0 1 {name=l25 lab=vrep}
-C {lab_pin.sym} 420 220 0 0 {name=l26 lab=g2}
-C {lab_pin.sym} 460 190 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 460 220 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 460 250 0 1 {name=l29 lab=vrep}
+C {lab_pin.sym} 420 220 0 0 {name=l30 lab=g2}
+C {lab_pin.sym} 460 190 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 460 220 0 1 {name=l32 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 220 0 0 {name=ML1 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 250 0 1 {name=l29 lab=vrep}
-C {lab_pin.sym} 640 220 0 0 {name=l30 lab=g1}
-C {lab_pin.sym} 680 190 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 680 220 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 680 250 0 1 {name=l33 lab=vrep}
+C {lab_pin.sym} 640 220 0 0 {name=l34 lab=g1}
+C {lab_pin.sym} 680 190 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 680 220 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 220 0 0 {name=ML00 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 900 250 0 1 {name=l33 lab=vrep}
-C {lab_pin.sym} 860 220 0 0 {name=l34 lab=g0}
-C {lab_pin.sym} 900 190 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 900 220 0 1 {name=l36 lab=vdd}
+C {lab_pin.sym} 900 250 0 1 {name=l37 lab=vrep}
+C {lab_pin.sym} 860 220 0 0 {name=l38 lab=g0}
+C {lab_pin.sym} 900 190 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 900 220 0 1 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MG3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 410 0 1 {name=l37 lab=g3}
-C {lab_pin.sym} -20 440 0 0 {name=l38 lab=trim3}
-C {lab_pin.sym} 20 470 0 1 {name=l39 lab=vctl}
-C {lab_pin.sym} 20 440 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 20 410 0 1 {name=l41 lab=g3}
+C {lab_pin.sym} -20 440 0 0 {name=l42 lab=trim3}
+C {lab_pin.sym} 20 470 0 1 {name=l43 lab=vctl}
+C {lab_pin.sym} 20 440 0 1 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 440 0 0 {name=MG3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 470 0 1 {name=l41 lab=g3}
-C {lab_pin.sym} 200 440 0 0 {name=l42 lab=trim3}
-C {lab_pin.sym} 240 410 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 240 440 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 240 470 0 1 {name=l45 lab=g3}
+C {lab_pin.sym} 200 440 0 0 {name=l46 lab=trim3}
+C {lab_pin.sym} 240 410 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 240 440 0 1 {name=l48 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 440 0 0 {name=MG2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 410 0 1 {name=l45 lab=g2}
-C {lab_pin.sym} 420 440 0 0 {name=l46 lab=trim2}
-C {lab_pin.sym} 460 470 0 1 {name=l47 lab=vctl}
-C {lab_pin.sym} 460 440 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 460 410 0 1 {name=l49 lab=g2}
+C {lab_pin.sym} 420 440 0 0 {name=l50 lab=trim2}
+C {lab_pin.sym} 460 470 0 1 {name=l51 lab=vctl}
+C {lab_pin.sym} 460 440 0 1 {name=l52 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 440 0 0 {name=MG2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 470 0 1 {name=l49 lab=g2}
-C {lab_pin.sym} 640 440 0 0 {name=l50 lab=trim2}
-C {lab_pin.sym} 680 410 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 680 440 0 1 {name=l52 lab=vdd}
+C {lab_pin.sym} 680 470 0 1 {name=l53 lab=g2}
+C {lab_pin.sym} 640 440 0 0 {name=l54 lab=trim2}
+C {lab_pin.sym} 680 410 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 680 440 0 1 {name=l56 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 440 0 0 {name=MG1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 410 0 1 {name=l53 lab=g1}
-C {lab_pin.sym} 860 440 0 0 {name=l54 lab=trim1}
-C {lab_pin.sym} 900 470 0 1 {name=l55 lab=vctl}
-C {lab_pin.sym} 900 440 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 900 410 0 1 {name=l57 lab=g1}
+C {lab_pin.sym} 860 440 0 0 {name=l58 lab=trim1}
+C {lab_pin.sym} 900 470 0 1 {name=l59 lab=vctl}
+C {lab_pin.sym} 900 440 0 1 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 440 0 0 {name=MG1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 470 0 1 {name=l57 lab=g1}
-C {lab_pin.sym} 1080 440 0 0 {name=l58 lab=trim1}
-C {lab_pin.sym} 1120 410 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 1120 440 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 1120 470 0 1 {name=l61 lab=g1}
+C {lab_pin.sym} 1080 440 0 0 {name=l62 lab=trim1}
+C {lab_pin.sym} 1120 410 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 1120 440 0 1 {name=l64 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 440 0 0 {name=MG0N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 410 0 1 {name=l61 lab=g0}
-C {lab_pin.sym} 1300 440 0 0 {name=l62 lab=trim0}
-C {lab_pin.sym} 1340 470 0 1 {name=l63 lab=vctl}
-C {lab_pin.sym} 1340 440 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 1340 410 0 1 {name=l65 lab=g0}
+C {lab_pin.sym} 1300 440 0 0 {name=l66 lab=trim0}
+C {lab_pin.sym} 1340 470 0 1 {name=l67 lab=vctl}
+C {lab_pin.sym} 1340 440 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 440 0 0 {name=MG0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1560 470 0 1 {name=l65 lab=g0}
-C {lab_pin.sym} 1520 440 0 0 {name=l66 lab=trim0}
-C {lab_pin.sym} 1560 410 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 1560 440 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 1560 470 0 1 {name=l69 lab=g0}
+C {lab_pin.sym} 1520 440 0 0 {name=l70 lab=trim0}
+C {lab_pin.sym} 1560 410 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 1560 440 0 1 {name=l72 lab=vdd}
 T {The op-amp outside this cell drives vctl so that vrep sits at vswref.} -400 1100 0 0 0.25 0.25 {}
 T {CW1 and CW2 are estimated wire loads.} -400 1140 0 0 0.25 0.25 {}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {dartune_vtoi: open-loop V-to-I, trim legs, tail and swing references} -400 -320 0 0 0.4 0.4 {}
+T {Typed out by xschem/generate/cco.py. Edit its device lists and rerun it.} -400 -360 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -240 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -210 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -180 0 0 {name=p3 lab=vtune}
@@ -257,12 +258,12 @@ C {lab_pin.sym} 1560 1510 0 1 {name=l177 lab=tb0}
 C {lab_pin.sym} 1520 1540 0 0 {name=l178 lab=trim0}
 C {lab_pin.sym} 1560 1570 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 1560 1540 0 1 {name=l180 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MND l=0.6u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MND l=0.6u w=12.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 1 {name=l181 lab=xt}
 C {lab_pin.sym} -20 1980 0 0 {name=l182 lab=vtail}
 C {lab_pin.sym} 20 2010 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 20 1980 0 1 {name=l184 lab=vss}
-T {tail diode, 1:8.6 to a tail} -40 2030 0 0 0.2 0.2 {}
+T {tail diode, 1:9.5 to a tail} -40 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 1980 0 0 {name=MNF l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 1950 0 1 {name=l185 lab=vdd}
 C {lab_pin.sym} 200 1980 0 0 {name=l186 lab=xt}
