@@ -1,0 +1,225 @@
+# Design failures
+
+Each note gives the failing case, its cause and the fix, block by block. Figures come from schematic runs at tt unless a corner is named.
+
+## CCO core: design failures
+
+### Swing too small for the multivibrator to switch
+
+The first sizing followed the frequency plan, with a replica swing V_sw of 120 to 150 mV.
+We simulated the multivibrator alone at tt (100 um switches at 0.13 um, 0.65 pF timing capacitor,
+0.75 mA tails, triode loads whose gate was swept, and a half-width copy of the on side carrying
+2 I_tail to read V_sw).
+
+| V_sw from the on-side copy | oscillates | capacitor voltage peak | drain difference peak | f_c |
+|---|---|---|---|---|
+| 150 mV | no | 0 | 0 | none |
+| 173 mV | no | 0 | 0 | none |
+| 205 mV | barely | 12 mV | 30 mV | 2.2 GHz, near-sinusoidal |
+| 256 mV | yes | 144 mV | 313 mV | 1.51 GHz |
+| 336 mV | yes | 211 mV | 436 mV | 1.13 GHz |
+
+The pair flips when its loop gain reaches one, long before the capacitor reaches V_sw.
+At 150 mV the balanced state is stable, so the oscillator does not run at all.
+The triode loads make it worse, because near saturation at 2 I_tail they drop only about a quarter of V_sw at balance.
+With n V_T near 35 mV, a 144 mV triangle needs about 8 n V_T of swing, as the reduced model predicts.
+
+We fixed it at the cause. V_sw is now about 0.43 V at tt, taken from a beta-multiplier current,
+so it follows n V_T to first order and the triangle stays near 4 n V_T.
+The load fingers were narrowed to 1.2 um so that the loads stay closer to triode at 2 I_tail,
+and the timing capacitor was cut to 0.36 pF to keep f_c near 2.15 GHz at code 8.
+The capacitor peak is now 0.12 to 0.17 V over the tuning range, and the lowest tail V_DS - V_DSsat was 0.19 V at code 15 and vtune 1.0 V.
+
+Because the switches never reach the fully switched state, the drain drop at mid-ramp is only 0.33 to 0.47 of vdd - vswref with the doubler as load (0.54 to 0.59 with plain 150 fF plate loads).
+The replica still runs at the on-side density, but this ratio no longer measures it.
+
+### Symmetric start after enable
+
+With en low the loads were parked off and one drain was pulled low.
+The tails and the replica loop then took longer to settle than the held state lasted,
+so the multivibrator reached its balanced point with no differential signal left and never started.
+Parking the loads fully on made no difference.
+Now sn is held at vdd by a PMOS that carries tail 2 until an RC delay of about 14 ns after en has passed.
+The replica loop has settled by then, so the oscillator starts from a large, known state.
+
+### Op-amp slew during start-up
+
+The op-amp output parked at a rail had to slew 0.4 to 0.8 V through the Miller capacitor.
+A long, narrow input pair also starved the tail at the 0.8 V input level.
+The pair is now 4 um by 1 um with split tails and 5 kOhm source degeneration.
+Stage 1 and the output park low, and a PMOS in the source of the second stage keeps it off while en is low.
+The output comes up within about 3 ns of enable.
+
+### Balanced state stable at high codes
+
+In the whole-chain testbench at tt the calibration stepped the code 8, 12, 14, 15.
+The capacitor swing fell at every step (0.22 V peak-to-peak at code 8, 0.14 V at code 12, 63 mV at code 14)
+and died away at code 15, so the output was dead when calibration ended.
+The kick at enable had started the oscillator, and nothing restarted it.
+We reproduce it with build/work/cco2/step.sp (vtoi, core, the real doubler and buffer, code steps at 80, 140 and 200 ns)
+and check the start without the kick with build/work/cco2/nokick.sp, where the mvb hold is disabled
+and 1 fF of plate wiring imbalance is the only asymmetry.
+
+The cause is the loop gain at balance, not the code step.
+For the differential half circuit, with C_x twice the timing capacitor plus the plate parasitics and C_d the drain node
+(mostly the opposite switch's gate), the balanced state is unstable only if
+
+    g_m (C_x - C_d) > C_x (g_load + g_ds - g_m,x)
+
+where g_m,x is the negative conductance of a cross-coupled pair at the drains (zero in the old design).
+The switches have a fixed width while the tail current follows 16 + code, so their g_m/I falls at high codes.
+At tt and vtune 0.6 V, A = g_m/(g_load + g_ds) went from 1.9 at code 0 to 1.6 at code 15, and with C_d/C_x near 0.35 that left no margin.
+The 150 fF stand-in doubler used by the block benches adds more plate capacitance than the real doubler,
+which is why those benches kept oscillating.
+The code step itself is harmless. vload moves by about 2 mV and the swing briefly grows, then settles at the new code's level.
+
+The fix adds a regeneration pair (MX1, MX2) at the drains, with its own tail MTX at a third of a tail on vtail,
+so its g_m follows code and vtune like the main pair.
+The replica carries half of that current in its own MTX, so V_sw is still regulated on the whole on-side current.
+A = g_m/(g_load + g_ds - g_m,x) is now 2.2 at code 8 and 2.0 at code 15 (tt, vtune 0.6 V).
+The larger swing slowed the oscillator by 15%, so the tail diode MND went from 14 um to 12.6 um (tails up 11%).
+Note that two things that look like cheaper cures fail:
+
+- Shrinking the timing capacitor to 0.29 pF to win back the frequency raises C_d/C_x, and balance was stable again at codes 8 and 15.
+- Two thirds of a tail in the pair takes vload to the rail at vtune 1.0 V, because the pair's current also flows in the loads.
+
+| check (tt unless noted) | before | after |
+|---|---|---|
+| step.sp, capacitor swing at code 15 | 60 mV, decaying in the chain | 212 mV, steady |
+| step.sp at ss_cold, code 15 | | 167 mV, steady |
+| nokick.sp, codes 0, 8, 15 at vtune 0.2, 0.6, 1.0 V | code 15 grows with a time constant of about 20 ns at 0.6 V | all start within 20 ns, and at ss_cold within 60 ns |
+| f_c at code 8, vtune 0.6 V (nokick.sp) | 2.22 GHz | 2.05 GHz |
+| f_c at code 15, vtune 1.0 V (nokick.sp) | 3.96 GHz | 3.49 GHz |
+| startup_ns | 29.0 ns | 25.7 ns |
+| pm_deg | 62.3 deg | 69.8 deg |
+| lowest vload, code 0 and vtune 1.0 V | 0.21 V | 0.10 V |
+
+The hold at enable is kept because it shortens the start-up, but the oscillator no longer needs it.
+
+ff_hot is still open. There the tail current is about 1.7 times the tt value and the timing capacitor is at its low end,
+so A is 1.9 at code 8 and 1.8 at code 15, and step.sp shows no oscillation at any code, as it did before the fix.
+Wider switches (160 um) did not help there, so the next step is to find what, beyond A, damps the large-signal cycle at ff_hot.
+
+## Doubler and output buffer: failures met
+
+### Design as it stands
+
+dartune_doubler takes the two timing-capacitor plates through 0.3 pF cap_cmim couplings and 3 kohm rppd gate bias into a resistor-loaded NMOS pair (preamp, 1.25 mA, 800 ohm rsil loads). From plate to cell gate the preamp gives 1.5 to 1.6 at the fundamental. Its outputs are AC-coupled again (0.5 pF, 1.2 kohm bias) into the unbalanced Gilbert cell, which has 8 um small and 88 um large devices at L = 0.13 um, two 1 mA tails (80 um by 1 um) and rsil loads of 1.3 kohm on the small drains (dbl) and 200 ohm on the large ones. All gates are biased from a replica node (400 uA) that holds the tail drains near 0.3 V. The tails mirror a local 200 uA diode that is itself fed from vbias, so the 2 pF of tail gate never hangs on the shared vbias line.
+
+dartune_buffer is an NMOS follower (1 mA) on dbl, an AC-coupled common-source pre-stage (2.5 mA, 185 ohm rsil) and an AC-coupled open-drain cascode (6.5 mA, 130 um) to rf_out. Its bias comes from its own 300 uA resistor reference, switched by en.
+
+Results at tt from the schematic, whole IP (bench harm, run folder build/signoff/dartune.sim.harm/spec/harm/tt):
+
+| figure | 3.1 GHz | 4.0 GHz | 5.0 GHz |
+|---|---|---|---|
+| 2nd harmonic into 50 ohm | 214 mV | 168 mV | 120 mV |
+| 2nd over the larger of 1st and 3rd | 45.0 dB | | 43.4 dB |
+| power from vdd | | | 22.0 mW |
+
+Block bench doubler at tt (run folder build/signoff/dbl.sim.doubler/spec/doubler/tt), with a 130 mV triangle on the plates through 300 ohm each unless noted:
+
+| figure | 3.1 GHz out | 5.0 GHz out |
+|---|---|---|
+| 2nd harmonic at dbl | 83 mV | 51 mV |
+| 2nd harmonic into 50 ohm | 204 mV | 89 mV |
+| 2nd into 50 ohm with a 100 mV / 170 mV triangle | | 56 / 133 mV |
+| 2nd over the larger of 1st and 3rd, 50 ohm | 77 dB | 82 dB |
+| the same with one doubler tail +1.5 % / -1.5 % | 33.3 / 33.1 dB | |
+| the same with the drive duty at 49.5 % / 50.5 % | 35.9 / 36.1 dB | |
+| dbl DC level when driven | 0.88 V | |
+| supply current, doubler / buffer | | 3.68 / 9.93 mA |
+| cell gate settling to 5 mV after en | 22.8 ns | |
+
+The bench's sawtooths are a little harsher on the doubler than the real plates. At the old sizing the bench gave 57 mV at 5.0 GHz with 150 mV, where harm gave 68 mV.
+
+### Conversion gain far below the architecture estimate
+
+The architecture assumed that the squarer turns 0.37 of a tail current into 2f at a 150 mV triangle. That holds only in weak inversion, and with 1 mA tails weak inversion needs small devices near 200 um. The devices that fit the plate and dbl budgets (8 um) run in strong inversion. With the plates driving the cell directly, the gates saw only 105 to 110 mV peak, the 2f drain current was 25 uA (0.025 of a tail), and dbl carried 24 mV (1 kohm load) to 33 mV (2 kohm) at 5.0 GHz.
+
+Lowering the tails does not help, because the 2f voltage at dbl is set by the drive amplitude squared and by the drain capacitance per unit of 2f current, and weak-inversion devices give less 2f current per unit of gate capacitance on the plates. We therefore added gain ahead of the squarer, where it counts twice, rather than after it. The preamp lifted the cell drive to about 170 mV peak and dbl to 43 to 61 mV.
+
+### Amplitude at 5.0 GHz short with the real plates
+
+The doubler was first sized for a 150 mV triangle, but the real mvb gives only 0.10 to 0.17 V. With the first preamp (450 ohm loads, 1.2 kohm gate bias) and a 5 mA output stage, harm gave 68 mV at 5.0 GHz against the specification's 80 mV, at 19.3 mW.
+
+An AC look at the chain showed where 5 GHz is lost. dbl carries about 45 fF (30 fF of it from the cell's own small drains and RL, 9 fF from the buffer follower, 7 fF from the prescaler), so its impedance falls from 0.90 kohm at 3.1 GHz to 0.64 kohm at 5.0 GHz. The follower passes only 0.63. Dropping the follower and driving the pre-stage from dbl was worse, because the pre-stage's Miller capacitance halves the dbl impedance (0.65 kohm of transimpedance to the load at 5.0 GHz against 0.96 kohm).
+
+The preamp was the cheap place for gain, since the 2f at dbl goes nearly as the square of the cell drive. The plate to cell gate gain was only 1.13 at 2.5 GHz, partly because the 1.2 kohm gate bias loaded the 0.3 pF coupling. Raising the gate bias to 3 kohm and the preamp loads to 800 ohm lifted it to 1.5 and dbl by 1.65 times, for no current. Larger drive pulls more average current through the small devices, so RL went from 1.5 to 1.3 kohm to keep dbl near 0.86 to 0.88 V, which costs nothing at 5 GHz where the node is capacitive. The remaining margin came from the buffer (pre-stage 2 to 2.5 mA, output stage 5 to 6.5 mA), about 1.2 times at 5 GHz for 2 mA.
+
+The preamp drains now sit near 0.7 V, about 0.45 V above the preamp's common source. That still has to be checked at ff_hot, where rsil is highest.
+
+### Gate bias too slow after enable
+
+Every AC-coupled gate starts at 0 V and has to charge its coupling capacitor through its bias resistor, so the bias node must deliver about 1.3 pF times 0.8 V at enable. The 200 uA replica did that in 28 ns (cell gate within 5 mV), against the 10 ns that the architecture allows. A first version fed the tails straight from vbias and loaded that line with 2 pF of gate, which took over 20 ns through the 50 uA reference. The local tail diode fixed the tails. Doubling the replica to 400 uA brought the cell gate to 22.8 ns, but it is still 0.2 V off at 10 ns. Slewing of the replica node alone would take only about 3 ns, so the rest is likely the 50 uA mirror that starts the local bias (about 0.5 pF of PMOS gate on pd) and the preamp outputs stepping onto the cell gates when its tail comes on. A bias that stays up while en is low, or a faster start for pd, is still needed.
+
+### Matching
+
+The kit gives sigma(Vt) = 3.9 mV um over the square root of the area. The 80 um^2 tails at gm/I near 10 per volt give sigma(dI/I) near 0.6 % between the two tails, not 0.4 %, so the tails need about 190 um^2 or source degeneration. The small devices (1 um^2) have a Vt sigma near 3.8 mV. A pair offset puts a 1st harmonic at about 2 delta/A of the 2nd, so the larger drive from the preamp also helps the mismatch rows. With the larger preamp gain, the 1.5 % tail skew leaves 3.1 to 3.3 dB over the 30 dB target.
+
+## Prescaler failures
+
+The prescaler takes dbl through an NMOS follower into a chain of eleven self-biased CMOS inverters. Each inverter is AC-coupled from the one before it by 150 fF and held at its own trip point by a 10 kΩ rppd from output to input, so device mismatch cannot push the chain into a rail. Every inverter has its own NMOS footer switched by the enable. The chain is followed by one DC-coupled inverter (the offset stage), an inverted copy of its output, and a pseudo-differential pair that turns the two into the CML clock for the first divide-by-two. Two CML divide-by-two stages and the mirror-load converter then give clk_div.
+
+The built-in offset comes from the last self-biased stage, which has a 16 µm NMOS and an 8 µm PMOS, against the offset stage, which is sized like the chain (8 µm and 16 µm). With dbl still, y11 therefore rests 75 mV below the trip point of the offset stage (38 mV at ss_cold, 115 mV at ff_hot), so yo sits near vdd, the clock pair is fully switched (0.33 V static imbalance) and both dividers stand still. A signal of a few hundred millivolts at y11 switches the offset stage fully.
+
+The prescaler testbench (schematic, 30 mV peak from 1.5 kΩ on vdd − 0.32 V, 50 ns window starting at 10 ns) gives:
+
+| corner | wrong periods 3.1 GHz | 4.0 GHz | 6.0 GHz | edges, input still | supply at 4.0 GHz | off |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 0 | 5.42 mA | 0.013 µA |
+| ss_cold | 38 | 50 | 75 | 0 | 1.60 mA | 0.0001 µA |
+| ff_hot | 0 | 0 | 0 | 0 | 8.41 mA | 0.76 µA |
+
+At ss_cold nothing divides, because an inverter at 1.08 V and −20 °C is close to subthreshold and gains only about 0.9 a stage at 3.1 GHz. At ff_hot the supply current is above the 6 mA we allow while calibrating.
+
+The window starts at 10 ns because the chain needs about 7 ns after the sine starts before every input period reaches clk_div. In the calibration sequence the prescaler is enabled 30 ns before the first window. The still-input count starts at 10 ns as well, since the dividers start from their metastable operating point and may settle once, which is not a clock edge.
+
+### Resistor-loaded NMOS limiter had no gain at 6 GHz
+
+The previous limiter was six resistor-loaded NMOS pairs. A pair gains about 2.4 at DC but only 1.5 at 6.2 GHz, whatever width, current and load we tried (0.46 to 1.25 mA a stage), and an input offset grows faster down such a chain than the signal does. With the follower loss of about 0.5, 30 mV reached the offset stages as about 0.1 V differential, below the 0.2 V offset, and only 3.1 GHz divided. The inverter chain gains 1.43 a stage at 6.2 GHz at tt from 8 µm/16 µm devices, so eleven stages bring 32 mV peak to peak at fs to about 1 V at y10 and rail to rail at y11.
+
+### A shared header made the chain oscillate
+
+The first inverter chain was switched by one PMOS header and one NMOS footer shared by all stages. The shared rail closes a loop through every stage, and the chain oscillated with dbl still. It also made the gain look larger than it was. Each stage now has its own footer, and the chain is stable.
+
+### Large coupling capacitors settled too slowly
+
+With 600 fF couplings and 20 kΩ feedback (12 ns), the DC levels of the limiting stages were still moving 20 ns after the sine started, and the duty cycle of y7 swung from 20 % to 80 %. The couplings are now 150 fF and the feedback 10 kΩ (1.5 ns), which costs some gain against the gate capacitance of the next stage, and the eleventh stage was added to make up for it.
+
+### Shared bias and enable lines closed loops around the chain
+
+With the follower tail on the same nb as the converter tail, the converter moved nb, which moved fs, and the chain oscillated by itself. The follower now has its own reference (nf) with 150 fF on it. A second loop ran through pre_en. The testbench drives pre_en through 1 kΩ, the divider tail switches kick it, and the footers of the first stages and the follower reference passed the kick back to the input. The first five footers and the follower reference now hang on en, a local two-inverter copy of pre_en with 600 fF on it. Because the buffer holds en at a rail, a bounce on pre_en does not reach en.
+
+### Two inverters as the divider clock dropped the latch state
+
+Driving the CML latches with ckp from an inverter and ckn from one more inverter left both clocks low for one gate delay on every falling edge of ckp. Both clock pairs were then off, the latch lost its state, and the first divider toggled at about 1/2.6 of 6 GHz. The offset stage was also too weak in the pull-down (4 µm NMOS against 32 µm PMOS), so yo was high for 70 % of the period. The clock is now made by a pseudo-differential pair driven by yo and its inverted copy, which keeps the tail current flowing in one side or the other, and the offset is taken from the last self-biased stage so the offset stage can be sized like the chain.
+
+### The second divider got too little swing at 6 GHz
+
+With the CML clock from the new driver the first divider divided correctly at 6 GHz, but its output (0.22 V a side) was too small for the second divider, whose output swing collapsed to 0.12 V. Lower tail resistors (560 Ω in the first divider, 840 Ω in the second) raise the swings to 0.28 V and 0.44 V a side.
+
+### Three-level latches did not regenerate
+
+The first dividers stacked a mirror tail, the clock pair and the data pair, which left the clock pair about 0.1 V at 1.2 V supply, and the hold pairs carried 75 to 95 µA a side, so the latch loop gain was near 1. The latches have resistor tails and hold pairs twice as wide as the sense pairs (8 µm against 4 µm in the first divider).
+
+### The divider runs free unless its clock is held hard
+
+With its clock at DC, the strong divider is a two-latch ring and oscillates by itself. A static clock imbalance of 0.2 V differential did not stop the old dividers at tt or ff_hot, and 0.3 V did. The clock driver rests fully switched at 0.33 V, which holds the present dividers at every corner tried.
+
+### A symmetric divider does not start in a transient
+
+The operating point of a perfectly symmetric CML divider is its metastable state, and with no noise the transient stays there. One load resistor of the first latch in each divider is 15 % longer. With 5 % and the stronger latches, the first divider took 5 to 8 ns to leave that state and produced edges on the way.
+
+### Converter drew current while off
+
+With pre_en low the dividers' outputs rise to vdd, which turns both converter inputs on. An NMOS that pulled the mirror output low then carried 133 µA from vdd through the PMOS mirror and the input pair. A PMOS on the mirror gate and another on the mirror output now hold both at vdd, so there is no current path, and clk_div rests high. While off, every inverter footer is open and yo is held at vdd, so the chain and the clock driver draw no current either.
+
+## Integration
+
+### A stopped output read as a frequency
+
+The first whole-chain run at tt reported 0.96 GHz after calibration and a 92% band, although the output carried only microvolts because the multivibrator had died on the code steps. The crossing measure counted crossings of numerical noise around the mean. The frequency measure now refuses a window whose swing is under 1 mV, and its tests include a 1 uV tone and a flat line.
+
+### Short runs in one deck lost their results
+
+The harm and pn decks run several short transients with alterparam and reset. Each tran makes a new plot, so vectors made with let in the previous plot were gone and the search stopped with invalid expressions. Results that must outlive a run are now kept in ngspice variables (set NAME = "$&vector").
