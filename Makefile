@@ -7,7 +7,7 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist chain test clean
+.PHONY: all netlist chain records test clean
 
 all: netlist
 
@@ -24,6 +24,11 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # calibrated band at typical, whole IP with its logic
 chain: all
 	signoff sim signoff/dartune.toml chain --corner tt
+
+# block benches that no row uses, recorded at typical
+records: all
+	signoff sim signoff/dartune.toml doubler --corner tt --samples 0
+	signoff sim signoff/dartune.toml prescaler --corner tt --samples 0
 
 # own tests, then the whole sign-off
 test: all

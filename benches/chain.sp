@@ -39,5 +39,8 @@ meas tran trim_code find code at=420n
 print cal_done_level trim_code
 linearize v(load)
 wrdata chain_out.dat v(load)
+
+* CPU of the analyses, for the run-time budget
+rusage time
 .endc
 .end

@@ -163,5 +163,8 @@ if fail > 0
   echo "a harmonic measure found no signal"
   quit 1
 end
+
+* CPU of the analyses, for the run-time budget
+rusage time
 .endc
 .end

@@ -145,5 +145,8 @@ tran 5p 155n 0 5p
 linearize v(load) i(vsupply)
 wrdata harm_out.dat v(load)
 wrdata harm_supply.dat i(vsupply)
+
+* CPU of the analyses, for the run-time budget
+rusage time
 .endc
 .end

@@ -122,5 +122,8 @@ if pm_deg < 0
   echo "loop: no unity-gain crossing at one of the points"
   quit 1
 end
+
+* CPU of the analyses, for the run-time budget
+rusage time
 .endc
 .end

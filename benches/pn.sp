@@ -117,5 +117,8 @@ let swing_nv = $swing_noise * 1e9
 let k_tail_mhz_mv = k_tail / 1e9
 let k_swing_mhz_mv = k_swing / 1e9
 print fout_ghz k_tail_mhz_mv k_swing_mhz_mv tail_nv swing_nv pn_tail_dbc pn_swing_dbc pn_1m_dbc
+
+* CPU of the analyses, for the run-time budget
+rusage time
 .endc
 .end

@@ -101,5 +101,8 @@ let off_ua = -mean(i(Vdd)) * 1e6
 
 print wrong_3g1 wrong_4g0 wrong_6g0 still_edges supply_ma off_ua
 rusage totcputime
+
+* CPU of the analyses, for the run-time budget
+rusage time
 .endc
 .end

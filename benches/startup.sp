@@ -195,5 +195,8 @@ if $failed > 0
   echo "startup: a measure failed"
   quit 1
 end
+
+* CPU of the analyses, for the run-time budget
+rusage time
 .endc
 .end

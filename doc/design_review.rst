@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn. The
+The architecture was read against the specification before any circuit was drawn. The
 reviews worked concrete cases by hand (headroom, range, stability and start-up at
 the worst corner, the logic's sequences, the CPU time of the longest run) and
 reported only faults with a failing case. The table keeps each finding, the fix
@@ -25,8 +25,8 @@ added S1 and S2, which were then checked by simulation.
      - serious
      - The replica is one multivibrator side at half width with one full tail.
      - loop prints the core's on-side drop over vdd - vswref at the lowest,
-       middle and highest tail current (ratio_lo, ratio_mid, ratio_hi), expected
-       1.00 +- 0.05.
+       middle and highest tail current, expected 1.00 +- 0.05. At tt it reads
+       0.47 to 0.53, a miss explained under S1.
    * - R2
      - The switch that turns on pulls the off tail's drain down to
        vdd - V_sw - V_GS at the end of each ramp. At ss_cold with a 0.15 to
@@ -35,7 +35,7 @@ added S1 and S2, which were then checked by simulation.
      - Switches near 70 mV overdrive, tails with V_DSsat at most 0.15 V, and
        vdd - V_sw - V_GS(on) at least V_DSsat + 50 mV at ss_cold.
      - startup prints the lowest tail V_DS - V_DSsat over a cycle
-       (tail_margin_mv); chain.f_high_ghz at ss_cold.
+       (tail_headroom_v, 0.21 V at tt); chain.f_high_ghz at ss_cold (pending).
    * - R3
      - Driven DC-coupled from the square drains, the doubler gave 2f only in
        narrow dips, 15 to 40 mV into 50 ohm against the 80 mV limit.
@@ -59,8 +59,10 @@ added S1 and S2, which were then checked by simulation.
        could not be steered by a dip train, and a balanced CML divider with no
        input divides on its own.
      - serious
-     - A small follower on dbl, then an AC-coupled self-biased limiting stage
-       with a built-in offset.
+     - A small follower on dbl, then a chain of AC-coupled, self-biased CMOS
+       inverters whose last stage has a skewed trip point as the built-in
+       offset, ahead of the two CML dividers. The resistor-loaded NMOS limiter
+       first tried gained only about 1.5 a stage at 6 GHz.
      - the prescaler bench counts wrong clk_div periods at 3.1, 4.0 and 6.0 GHz
        and clk_div edges with the input still.
    * - R6
@@ -90,7 +92,7 @@ added S1 and S2, which were then checked by simulation.
      - minor
      - Filter and loop together keep tau at most 5 ns.
      - startup prints the frequency error 7 ns after a one-code step
-       (step_err_pct).
+       (step_err_pct, 0.77% at tt).
    * - R10
      - After code 15 is kept, the fifth window's partner wraps to code 0.
      - minor
@@ -98,7 +100,7 @@ added S1 and S2, which were then checked by simulation.
      - the logic test with clk_div held still ends at code 15 with cal_done
        high.
    * - R11
-     - The plan capped f_out at code 8 at 5.5 GHz, but the spread allows
+     - The architecture capped f_out at code 8 at 5.5 GHz, but the spread allows
        6.0 GHz.
      - minor
      - The cap reads 6.0 GHz, inside the counter's 6.2 GHz constraint.

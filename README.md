@@ -14,7 +14,46 @@ dartune is an inductorless VCO hard macro for the transmitter of an FM-UWB radio
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (leaf netlists with the kit's junction areas and estimated wire loads). No block is drawn yet, so nothing is extracted. The figures are those of `signoff run signoff/dartune.toml --only spec` in the work tree (build/signoff/dartune/report.json and the run logs under build/signoff/dartune/spec/), which simulated the same netlists that CI builds. signoff/pending lists every row that is not yet met, with its reason.
+
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| main_typ, calibrated band (chain.cover_pct) | at least 100% | 100% | | | met |
+| main_corners | at least 100% | 100% | no output | no output | pending |
+| tuning_low (chain.f_low_ghz) | at most 3.1 GHz | 2.34 GHz | no output | no output | pending |
+| tuning_high (chain.f_high_ghz) | at least 5.0 GHz | 5.70 GHz | no output | no output | pending |
+| calibration, 400 ns after reset (chain.cal_err_pct) | at most 6% | 2.5% (code 8, 4.10 GHz) | no output | no output | pending |
+| harmonics_3g1 (harm.sup_3g1_db) | at least 25 dB | 46.6 dB | 46.4 dB | no oscillation | pending |
+| harmonics_5g0 (harm.sup_5g0_db) | at least 25 dB | 44.6 dB | 46.5 dB | no oscillation | pending |
+| harmonics_3g1_mismatch, 10 samples at tt | at least 25 dB | worst 20.3 dB, 4 of 10 under | | | pending |
+| harmonics_5g0_mismatch, 10 samples at tt | at least 25 dB | worst 17.2 dB, 5 of 10 under | | | pending |
+| amplitude (harm.amp_min_mv) | at least 80 mV | 137 mV | 36 mV | no oscillation | pending |
+| stability (loop.pm_deg) | at least 55 deg | 69.8 deg | 60.6 deg | 78.2 deg | met |
+| startup (startup.startup_ns) | at most 30 ns | 25.7 ns | not steady | side check fails | pending |
+| power at 5.0 GHz (harm.power_5g0_mw) | at most 24 mW | 23.5 mW | | | met |
+| model_agreement | at most 3% | not built | | | pending |
+| logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | not built | | | pending |
+| phase_noise, stretch (pn.pn_1m_dbc, an estimate) | at most -75 dBc/Hz | -58.9 dBc/Hz | -60.4 dBc/Hz | -56.6 dBc/Hz | printed only |
+
+In that run the loop bench at ss_cold and ff_hot stopped on its R1 side measure, which needs the core oscillating by 26 ns, so the loop row's corner figures above are the phase margins that its log printed; the bench now lets that side measure fail (may_fail), and the figure is judged at every corner.
+
+At tt the calibration keeps code 8, and the band then spans 2.34 to 5.70 GHz across the tuning input. The harm bench picked code 6 for its own plateaus (3.10, 4.02 and 5.06 GHz).
+
+### Block benches at tt
+
+These runs print figures that no row holds. They were run with `signoff sim` at tt, from the schematic.
+
+| bench | figures | run folder |
+|---|---|---|
+| loop | R1 on-side drop over vdd - vswref 0.47, 0.53 and 0.51 at the lowest, middle and highest tail current (expected 1.00 +- 0.05, missed, see doc/design_review.rst S1); vload 0.10 to 0.46 V and the replica load V_DS over V_ov 0.65 to 1.37 over code and vtune (R8) | build/signoff/dartune/spec/loop/tt |
+| startup | step error 7 ns after a one-code step 0.77% (R9, at most 1%); lowest tail V_DS - V_DSsat 0.21 V (R2); f_c 2.05 GHz at code 8 and 0.6 V | build/signoff/dartune/spec/startup/tt |
+| doubler | at f_c of 1.55 and 2.5 GHz with a 130 mV plate triangle: 83 and 51 mV of 2f at dbl, 204 and 89 mV into 50 ohm; 1st and 3rd at least 33.1 dB under the 2nd with one doubler tail offset by +-1.5% and at least 35.9 dB with the drive's duty at 49.5 and 50.5% (R3, R4) | build/signoff/dbl.sim.doubler/spec/doubler/tt |
+| prescaler | no wrong clk_div period at 3.1, 4.0 and 6.0 GHz from 30 mV peak through 1.5 kohm, no edge with the input still, 5.4 mA (R5); at ss_cold no division, at ff_hot 8.4 mA | build/signoff/pre.sim.prescaler/spec |
+| logic tests (tests/logic) | counts of 38 to 39, 50, 62 to 63 and 77 to 78 at 3.1, 4.0, 5.0 and 6.2 GHz over six start phases; restart after a reset in mid-calibration; code 15 with cal_done high when clk_div is held | build/logic |
+
+### Run time (R7)
+
+The CPU time of each bench at tt, taken as the user time of single-threaded `signoff sim` runs: chain 14.7 min, harm 2.4 min, loop 1.4 min, startup 1.5 min, pn 2.1 min, doubler 1.4 min, prescaler 1.8 min. The decks now also print ngspice's analysis time (`rusage time`) into their logs. The whole `signoff run --only spec` took 16.7 minutes on 8 cores (89 CPU-minutes), with chain, the ten harm samples and three corners of every bench.
 
 ## Using it
 

@@ -6,7 +6,7 @@ Each note gives the failing case, its cause and the fix, block by block. Figures
 
 ### Swing too small for the multivibrator to switch
 
-The first sizing followed the frequency plan, with a replica swing V_sw of 120 to 150 mV.
+The first sizing followed the frequency budget, with a replica swing V_sw of 120 to 150 mV.
 We simulated the multivibrator alone at tt (100 um switches at 0.13 um, 0.65 pF timing capacitor,
 0.75 mA tails, triode loads whose gate was swept, and a half-width copy of the on side carrying
 2 I_tail to read V_sw).
