@@ -79,7 +79,8 @@ added S1 and S2, which were then checked by simulation.
      - serious
      - harm runs no logic and no restarts: short core runs pick the code and the
        tuning inputs, then one transient with three 40 ns plateaus.
-     - the CPU time of each bench, taken from its log, in README.md.
+     - the CPU time of each bench in README.md; a whole CI run on a clean
+       clone took 16.3 minutes on 8 cores.
    * - R8
      - A fixed triode load cannot follow a 4.3 to 1 span of tail current.
      - serious

@@ -53,7 +53,7 @@ These runs print figures that no row holds. They were run with `signoff sim` at 
 
 ### Run time (R7)
 
-The CPU time of each bench at tt, taken as the user time of single-threaded `signoff sim` runs: chain 14.7 min, harm 2.4 min, loop 1.4 min, startup 1.5 min, pn 2.1 min, doubler 1.4 min, prescaler 1.8 min. The decks now also print ngspice's analysis time (`rusage time`) into their logs. The whole `signoff run --only spec` took 16.7 minutes on 8 cores (89 CPU-minutes), with chain, the ten harm samples and three corners of every bench.
+The CPU time of each bench at tt, taken as the user time of single-threaded `signoff sim` runs: chain 14.7 min, harm 2.4 min, loop 1.4 min, startup 1.5 min, pn 2.1 min, doubler 1.4 min, prescaler 1.8 min. The decks now also print ngspice's analysis time (`rusage time`) into their logs. The whole `signoff run --only spec` took 16.7 minutes on 8 cores (89 CPU-minutes), with chain, the ten harm samples and three corners of every bench, and a whole `.ci/run` on a clean clone took 16.3 minutes (88 CPU-minutes) and ended `SIGNOFF OPEN` with `43 passed, 0 failed`.
 
 ## Using it
 
