@@ -72,37 +72,22 @@ alterparam b1 = $&bit1
 alterparam b0 = $&bit0
 
 * tuning curve at that code: bottom, middle, top
-alterparam vt1 = 0.2
-reset
-tran 5p 40n 30n
-let diff = v(xdut.xcore.sp) - v(xdut.xcore.sn)
-meas tran first when diff=0 rise=2
-meas tran last when diff=0 rise=7
-let fc = 5 / (last - first)
-set fc_low = "$&fc"
-
-alterparam vt1 = 0.6
-reset
-tran 5p 40n 30n
-let diff = v(xdut.xcore.sp) - v(xdut.xcore.sn)
-meas tran first when diff=0 rise=2
-meas tran last when diff=0 rise=7
-let fc = 5 / (last - first)
-set fc_mid = "$&fc"
-
-alterparam vt1 = 1.0
-reset
-tran 5p 40n 30n
-let diff = v(xdut.xcore.sp) - v(xdut.xcore.sn)
-meas tran first when diff=0 rise=2
-meas tran last when diff=0 rise=7
-let fc = 5 / (last - first)
-set fc_high = "$&fc"
+set tunes = ( 0.2 0.6 1.0 )
+foreach k 1 2 3
+  alterparam vt1 = $tunes[$k]
+  reset
+  tran 5p 40n 30n
+  let diff = v(xdut.xcore.sp) - v(xdut.xcore.sn)
+  meas tran first when diff=0 rise=2
+  meas tran last when diff=0 rise=7
+  let fc = 5 / (last - first)
+  set fc$k = "$&fc"
+end
 
 * tuning inputs for 1.55, 2.0 and 2.5 GHz in the core, by linear interpolation
-let low = $fc_low
-let mid = $fc_mid
-let high = $fc_high
+let low = $fc1
+let mid = $fc2
+let high = $fc3
 let targets = vector(3)
 let targets[0] = 1.55e9
 let targets[1] = 2.0e9

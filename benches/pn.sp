@@ -54,44 +54,21 @@ meas tran last when diff=0 rise=7
 let fout = 10 / (last - first)
 set fout = "$&fout"
 
-* sensitivity to the tail line, +-5 mV
-alterparam dtail = 0.005
-reset
-tran 5p 40n 30n
-let diff = v(xcore.sp) - v(xcore.sn)
-meas tran first when diff=0 rise=2
-meas tran last when diff=0 rise=7
-let fup = 10 / (last - first)
-set tail_up = "$&fup"
-alterparam dtail = -0.005
-reset
-tran 5p 40n 30n
-let diff = v(xcore.sp) - v(xcore.sn)
-meas tran first when diff=0 rise=2
-meas tran last when diff=0 rise=7
-let fdown = 10 / (last - first)
-set tail_down = "$&fdown"
-alterparam dtail = 0
-
-* sensitivity to the swing reference, +-10 mV
-alterparam dswing = 0.01
-reset
-tran 5p 40n 30n
-let diff = v(xcore.sp) - v(xcore.sn)
-meas tran first when diff=0 rise=2
-meas tran last when diff=0 rise=7
-let fup = 10 / (last - first)
-set swing_up = "$&fup"
-alterparam dswing = -0.01
-reset
-tran 5p 40n 30n
-let diff = v(xcore.sp) - v(xcore.sn)
-meas tran first when diff=0 rise=2
-meas tran last when diff=0 rise=7
-let fdown = 10 / (last - first)
-set swing_down = "$&fdown"
-alterparam dswing = 0
-reset
+* sensitivity to the tail line (+-5 mV) and the swing reference (+-10 mV)
+* Each probe returns to 0 V at the next reset, before the other one steps.
+set probes = ( dtail dtail dswing dswing )
+set steps = ( 0.005 -0.005 0.01 -0.01 )
+foreach k 1 2 3 4
+  alterparam $probes[$k] = $steps[$k]
+  reset
+  tran 5p 40n 30n
+  let diff = v(xcore.sp) - v(xcore.sn)
+  meas tran first when diff=0 rise=2
+  meas tran last when diff=0 rise=7
+  let fstep = 10 / (last - first)
+  set fstep$k = "$&fstep"
+  alterparam $probes[$k] = 0
+end
 
 * bias noise at 1 MHz, referred to each probe
 alterparam running = 0
@@ -105,8 +82,8 @@ set swing_noise = "$&swing_noise"
 
 * narrowband FM of the output: L = (K^2 S_v) / (2 df^2), summed over both paths
 let fout_ghz = $fout / 1e9
-let k_tail = ($tail_up - $tail_down) / 0.01
-let k_swing = ($swing_up - $swing_down) / 0.02
+let k_tail = ($fstep1 - $fstep2) / 0.01
+let k_swing = ($fstep3 - $fstep4) / 0.02
 let s_tail = (k_tail * $tail_noise)^2
 let s_swing = (k_swing * $swing_noise)^2
 let pn_tail_dbc = 10 * log10(s_tail / (2 * 1e12))
