@@ -37,7 +37,7 @@ Every figure below comes from the schematics (leaf netlists with the kit's junct
 
 In that run the loop bench at ss_cold and ff_hot stopped on its R1 side measure, which needs the core oscillating by 26 ns, so the loop row's corner figures above are the phase margins that its log printed; the bench now lets that side measure fail (may_fail), and the figure is judged at every corner.
 
-At tt the calibration keeps code 8, and the band then spans 2.34 to 5.70 GHz across the tuning input. The harm bench picked code 6 for its own plateaus (3.10, 4.02 and 5.06 GHz).
+At tt the calibration keeps code 8, and the band then spans 2.34 to 5.70 GHz across the tuning input. The harm bench picked code 7 for its own plateaus (3.10, 4.02 and 5.06 GHz).
 
 ### Block benches at tt
 
