@@ -7,7 +7,7 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist chain records test clean
+.PHONY: all netlist schematics chain records test clean
 
 all: netlist
 
@@ -20,6 +20,11 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) -o ../$(@D) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
+
+# leaf schematics and symbols from their device lists
+CELLS := $(basename $(notdir $(SCHEMATICS)))
+schematics:
+	tclsh xschem/generate/leaf.tcl $(CELLS)
 
 # calibrated band at typical, whole IP with its logic
 chain: all

@@ -4,118 +4,118 @@ K {}
 V {}
 S {}
 E {}
-T {dartune_replica: one mvb side at half width and full tail, switch held on} -400 -320 0 0 0.4 0.4 {}
-T {Typed out by xschem/generate/cco.py. Edit its device lists and rerun it.} -400 -360 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -240 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -210 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -180 0 0 {name=p3 lab=vtail}
-C {ipin.sym} -400 -150 0 0 {name=p4 lab=vctl}
-C {opin.sym} -400 -120 0 0 {name=p5 lab=vrep}
-C {ipin.sym} -400 -90 0 0 {name=p6 lab=trim3}
-C {ipin.sym} -400 -60 0 0 {name=p7 lab=trim2}
-C {ipin.sym} -400 -30 0 0 {name=p8 lab=trim1}
-C {ipin.sym} -400 0 0 0 {name=p9 lab=trim0}
-C {ipin.sym} -400 30 0 0 {name=p10 lab=en}
-C {opin.sym} -400 60 0 0 {name=p11 lab=vload}
+T {dartune_replica: one mvb side at half width and full tail, switch held on} -400 -340 0 0 0.4 0.4 {}
+T {Typed out by xschem/generate/leaf.tcl from xschem/generate/dartune_replica.tcl. Edit the list and rerun it.} -400 -300 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -260 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -230 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -200 0 0 {name=p3 lab=vtail}
+C {ipin.sym} -400 -170 0 0 {name=p4 lab=vctl}
+C {opin.sym} -400 -140 0 0 {name=p5 lab=vrep}
+C {ipin.sym} -400 -110 0 0 {name=p6 lab=trim3}
+C {ipin.sym} -400 -80 0 0 {name=p7 lab=trim2}
+C {ipin.sym} -400 -50 0 0 {name=p8 lab=trim1}
+C {ipin.sym} -400 -20 0 0 {name=p9 lab=trim0}
+C {ipin.sym} -400 10 0 0 {name=p10 lab=en}
+C {opin.sym} -400 40 0 0 {name=p11 lab=vload}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS l=0.13u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vrep}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=rs}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {half of MS1, held on by en} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 0 0 0 {name=MT l=0.6u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 -30 0 1 {name=l5 lab=rs}
-C {lab_pin.sym} 200 0 0 0 {name=l6 lab=vtail}
-C {lab_pin.sym} 240 30 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 240 0 0 1 {name=l8 lab=vss}
-T {one full mvb tail} 180 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 0 0 0 {name=MTX l=0.6u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 -30 0 1 {name=l9 lab=rs}
-C {lab_pin.sym} 420 0 0 0 {name=l10 lab=vtail}
-C {lab_pin.sym} 460 30 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 460 0 0 1 {name=l12 lab=vss}
-T {half of the mvb regeneration tail} 400 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 660 0 0 0 {name=RF w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 660 -30 0 0 {name=l13 lab=vctl}
-C {lab_pin.sym} 660 30 0 0 {name=l14 lab=vload}
-T {vload filter, 2.1k} 620 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 880 0 0 0 {name=CF model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 880 -30 0 0 {name=l15 lab=vload}
-C {lab_pin.sym} 880 30 0 0 {name=l16 lab=vdd}
-T {0.5 pF to vdd} 840 50 0 0 0.2 0.2 {}
-C {capa.sym} 1100 0 0 0 {name=CW1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1100 -30 0 0 {name=l17 lab=vrep}
-C {lab_pin.sym} 1100 30 0 0 {name=l18 lab=vss}
-T {estimated wire load} 1060 50 0 0 0.2 0.2 {}
-C {capa.sym} 1320 0 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1320 -30 0 0 {name=l19 lab=vload}
-C {lab_pin.sym} 1320 30 0 0 {name=l20 lab=vss}
-T {estimated wire load, runs to the mvb} 1280 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=ML0 l=0.13u w=9.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 250 0 1 {name=l21 lab=vrep}
-C {lab_pin.sym} -20 220 0 0 {name=l22 lab=vctl}
-C {lab_pin.sym} 20 190 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 20 220 0 1 {name=l24 lab=vdd}
-T {half-width copies of the mvb fingers} -40 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 220 0 0 {name=ML3 l=0.13u w=4.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 250 0 1 {name=l25 lab=vrep}
-C {lab_pin.sym} 200 220 0 0 {name=l26 lab=g3}
-C {lab_pin.sym} 240 190 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 240 220 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 220 0 0 {name=ML2 l=0.13u w=2.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 250 0 1 {name=l29 lab=vrep}
-C {lab_pin.sym} 420 220 0 0 {name=l30 lab=g2}
-C {lab_pin.sym} 460 190 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 460 220 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 220 0 0 {name=ML1 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 250 0 1 {name=l33 lab=vrep}
-C {lab_pin.sym} 640 220 0 0 {name=l34 lab=g1}
-C {lab_pin.sym} 680 190 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 680 220 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 220 0 0 {name=ML00 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 900 250 0 1 {name=l37 lab=vrep}
-C {lab_pin.sym} 860 220 0 0 {name=l38 lab=g0}
-C {lab_pin.sym} 900 190 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 900 220 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MG3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 410 0 1 {name=l41 lab=g3}
-C {lab_pin.sym} -20 440 0 0 {name=l42 lab=trim3}
-C {lab_pin.sym} 20 470 0 1 {name=l43 lab=vctl}
-C {lab_pin.sym} 20 440 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 440 0 0 {name=MG3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 470 0 1 {name=l45 lab=g3}
-C {lab_pin.sym} 200 440 0 0 {name=l46 lab=trim3}
-C {lab_pin.sym} 240 410 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 240 440 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 440 0 0 {name=MG2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 410 0 1 {name=l49 lab=g2}
-C {lab_pin.sym} 420 440 0 0 {name=l50 lab=trim2}
-C {lab_pin.sym} 460 470 0 1 {name=l51 lab=vctl}
-C {lab_pin.sym} 460 440 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 440 0 0 {name=MG2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 470 0 1 {name=l53 lab=g2}
-C {lab_pin.sym} 640 440 0 0 {name=l54 lab=trim2}
-C {lab_pin.sym} 680 410 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 680 440 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 440 0 0 {name=MG1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 410 0 1 {name=l57 lab=g1}
-C {lab_pin.sym} 860 440 0 0 {name=l58 lab=trim1}
-C {lab_pin.sym} 900 470 0 1 {name=l59 lab=vctl}
-C {lab_pin.sym} 900 440 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 440 0 0 {name=MG1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 470 0 1 {name=l61 lab=g1}
-C {lab_pin.sym} 1080 440 0 0 {name=l62 lab=trim1}
-C {lab_pin.sym} 1120 410 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 1120 440 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 440 0 0 {name=MG0N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 410 0 1 {name=l65 lab=g0}
-C {lab_pin.sym} 1300 440 0 0 {name=l66 lab=trim0}
-C {lab_pin.sym} 1340 470 0 1 {name=l67 lab=vctl}
-C {lab_pin.sym} 1340 440 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 440 0 0 {name=MG0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1560 470 0 1 {name=l69 lab=g0}
-C {lab_pin.sym} 1520 440 0 0 {name=l70 lab=trim0}
-C {lab_pin.sym} 1560 410 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 1560 440 0 1 {name=l72 lab=vdd}
-T {The op-amp outside this cell drives vctl so that vrep sits at vswref.} -400 1100 0 0 0.25 0.25 {}
-T {CW1 and CW2 are estimated wire loads.} -400 1140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MT l=0.6u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 -30 0 1 {name=l5 lab=rs}
+C {lab_pin.sym} 220 0 0 0 {name=l6 lab=vtail}
+C {lab_pin.sym} 260 30 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 260 0 0 1 {name=l8 lab=vss}
+T {one full mvb tail} 200 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MTX l=0.6u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 1 {name=l9 lab=rs}
+C {lab_pin.sym} 460 0 0 0 {name=l10 lab=vtail}
+C {lab_pin.sym} 500 30 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 500 0 0 1 {name=l12 lab=vss}
+T {half of the mvb regeneration tail} 440 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=RF w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 -30 0 0 {name=l13 lab=vctl}
+C {lab_pin.sym} 720 30 0 0 {name=l14 lab=vload}
+T {vload filter, 2.1k} 680 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=CF model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 -30 0 0 {name=l15 lab=vload}
+C {lab_pin.sym} 960 30 0 0 {name=l16 lab=vdd}
+T {0.5 pF to vdd} 920 50 0 0 0.2 0.2 {}
+C {capa.sym} 1200 0 0 0 {name=CW1 m=1 value=5f}
+C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=vrep}
+C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=vss}
+T {estimated wire load} 1160 50 0 0 0.2 0.2 {}
+C {capa.sym} 1440 0 0 0 {name=CW2 m=1 value=10f}
+C {lab_pin.sym} 1440 -30 0 0 {name=l19 lab=vload}
+C {lab_pin.sym} 1440 30 0 0 {name=l20 lab=vss}
+T {estimated wire load, runs to the mvb} 1400 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=ML0 l=0.13u w=9.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 1660 0 0 0 {name=l22 lab=vctl}
+C {lab_pin.sym} 1700 30 0 1 {name=l23 lab=vrep}
+C {lab_pin.sym} 1700 0 0 1 {name=l24 lab=vdd}
+T {half-width copies of the mvb fingers} 1640 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=ML3 l=0.13u w=4.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 210 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} -20 240 0 0 {name=l26 lab=g3}
+C {lab_pin.sym} 20 270 0 1 {name=l27 lab=vrep}
+C {lab_pin.sym} 20 240 0 1 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 240 0 0 {name=ML2 l=0.13u w=2.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 210 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 220 240 0 0 {name=l30 lab=g2}
+C {lab_pin.sym} 260 270 0 1 {name=l31 lab=vrep}
+C {lab_pin.sym} 260 240 0 1 {name=l32 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 240 0 0 {name=ML1 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 210 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 460 240 0 0 {name=l34 lab=g1}
+C {lab_pin.sym} 500 270 0 1 {name=l35 lab=vrep}
+C {lab_pin.sym} 500 240 0 1 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 240 0 0 {name=ML00 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 210 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 700 240 0 0 {name=l38 lab=g0}
+C {lab_pin.sym} 740 270 0 1 {name=l39 lab=vrep}
+C {lab_pin.sym} 740 240 0 1 {name=l40 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 240 0 0 {name=MG3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 210 0 1 {name=l41 lab=g3}
+C {lab_pin.sym} 940 240 0 0 {name=l42 lab=trim3}
+C {lab_pin.sym} 980 270 0 1 {name=l43 lab=vctl}
+C {lab_pin.sym} 980 240 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MG3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 210 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 1180 240 0 0 {name=l46 lab=trim3}
+C {lab_pin.sym} 1220 270 0 1 {name=l47 lab=g3}
+C {lab_pin.sym} 1220 240 0 1 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 240 0 0 {name=MG2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 210 0 1 {name=l49 lab=g2}
+C {lab_pin.sym} 1420 240 0 0 {name=l50 lab=trim2}
+C {lab_pin.sym} 1460 270 0 1 {name=l51 lab=vctl}
+C {lab_pin.sym} 1460 240 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 240 0 0 {name=MG2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 210 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 1660 240 0 0 {name=l54 lab=trim2}
+C {lab_pin.sym} 1700 270 0 1 {name=l55 lab=g2}
+C {lab_pin.sym} 1700 240 0 1 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MG1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=l57 lab=g1}
+C {lab_pin.sym} -20 480 0 0 {name=l58 lab=trim1}
+C {lab_pin.sym} 20 510 0 1 {name=l59 lab=vctl}
+C {lab_pin.sym} 20 480 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 480 0 0 {name=MG1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 450 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 220 480 0 0 {name=l62 lab=trim1}
+C {lab_pin.sym} 260 510 0 1 {name=l63 lab=g1}
+C {lab_pin.sym} 260 480 0 1 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 480 0 0 {name=MG0N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 450 0 1 {name=l65 lab=g0}
+C {lab_pin.sym} 460 480 0 0 {name=l66 lab=trim0}
+C {lab_pin.sym} 500 510 0 1 {name=l67 lab=vctl}
+C {lab_pin.sym} 500 480 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 480 0 0 {name=MG0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 450 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 700 480 0 0 {name=l70 lab=trim0}
+C {lab_pin.sym} 740 510 0 1 {name=l71 lab=g0}
+C {lab_pin.sym} 740 480 0 1 {name=l72 lab=vdd}
+T {The op-amp outside this cell drives vctl so that vrep sits at vswref.} -400 760 0 0 0.25 0.25 {}
+T {CW1 and CW2 are estimated wire loads.} -400 800 0 0 0.25 0.25 {}

@@ -72,7 +72,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command; only
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics and symbols; generate/ holds the scripts that typed them out |
+| xschem/ | leaf schematics and symbols; generate/ holds their device lists and leaf.tcl, which types them out (`make schematics`) |
 | spice/ | the core and top levels, written by hand, and the logic's d_cosim wrapper |
 | rtl/ | calibration logic and its cosim shell |
 | benches/ | ngspice decks |
