@@ -77,6 +77,32 @@ test frequency-few "a slow wave with two crossings in the window has no frequenc
     frequency $slow
 } -returnCodes error -match glob -result "only * crossings*"
 
+test frequency-irregular "a frequency step inside the window is refused" -body {
+    frequency [wave irregular.dat]
+} -returnCodes error -match glob -result "irregular crossings*"
+
+test frequency-irregular-half "each half of the step reads its own frequency" -body {
+    set first [frequency [window [wave irregular.dat] 0 4.9e-9]]
+    set second [frequency [window [wave irregular.dat] 5.1e-9 10e-9]]
+    list [near $first 2.0e9 2e6] [near $second 2.6e9 2.6e6]
+} -result {1 1}
+
+test frequency-dying "a dying ring is refused, not read" -body {
+    frequency [wave dying.dat]
+} -returnCodes error -match glob -result "unsteady swing*"
+
+test frequency-nan "a NaN sample is refused" -body {
+    set tone [wave tone_4g0.dat]
+    dict set tone v [lreplace [dict get $tone v] 100 100 NaN]
+    frequency $tone
+} -returnCodes error -match glob -result "*not a finite number"
+
+test frequency-inf "an infinite sample is refused" -body {
+    set tone [wave tone_4g0.dat]
+    dict set tone v [lreplace [dict get $tone v] 100 100 -Inf]
+    frequency $tone
+} -returnCodes error -match glob -result "*not a finite number"
+
 # Harmonics
 test harmonics-levels "1st, 2nd and 3rd amplitudes of a doubled output" -body {
     lassign [harmonics [wave doubled_1st.dat] 1.55e9] first second third
@@ -164,6 +190,10 @@ test read-empty "an empty wave file fails" -body {
 test read-garbled "a garbled line fails with its number" -body {
     wave bad_text.dat
 } -returnCodes error -match glob -result "*line 3 is not numeric*"
+
+test read-nan "a NaN line fails with its number" -body {
+    wave bad_nan.dat
+} -returnCodes error -match glob -result "*line 31 is not finite*"
 
 test read-time "time that steps back fails" -body {
     wave bad_time.dat

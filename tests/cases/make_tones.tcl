@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Writes the synthetic tones of the measure tests into this folder.
-# Generated files: tone_*.dat, doubled_*.dat, edges.dat, bad_*.dat, empty.dat.
+# Generated files: tone_*.dat, doubled_*.dat, edges.dat, irregular.dat, dying.dat, bad_*.dat, empty.dat.
 
 set here [file dirname [file normalize [info script]]]
 set pi [expr {acos(-1.0)}]
@@ -51,11 +51,28 @@ write_wave edges.dat 10e-9 {
     }
 }
 
+# 2.0 GHz for 5 ns, then 2.6 GHz, as in a restart burst
+write_wave irregular.dat 10e-9 {
+    if {$t < 5e-9} {
+        expr {0.1 * sin(2 * acos(-1.0) * 2.0e9 * $t)}
+    } else {
+        expr {0.1 * sin(2 * acos(-1.0) * (2.0e9 * 5e-9 + 2.6e9 * ($t - 5e-9)))}
+    }
+}
+
+# 2.85 GHz ring dying with a time constant of 3 ns
+write_wave dying.dat 10e-9 {expr {0.2 * exp(-$t / 3e-9) * sin(2 * acos(-1.0) * 2.85e9 * $t)}}
+
 # Broken inputs
 set handle [open [file join $here empty.dat] w]
 close $handle
 set handle [open [file join $here bad_text.dat] w]
 puts $handle "1.0e-12 0.5\n2.0e-12 0.6\n3.0e-12 nan-ish\n"
+close $handle
+set handle [open [file join $here bad_nan.dat] w]
+for {set k 0} {$k < 40} {incr k} {
+    puts $handle "[expr {$k * 1e-12}] [lindex {0.5 nan} [expr {$k == 30}]]"
+}
 close $handle
 set handle [open [file join $here bad_time.dat] w]
 for {set k 0} {$k < 40} {incr k} {

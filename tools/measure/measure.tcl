@@ -37,6 +37,9 @@ proc ::dartune::measure::read_wave {path {column 0}} {
         if {![string is double -strict $t] || ![string is double -strict $v]} {
             error "wave file $path line $number is not numeric: $line"
         }
+        if {![finite $t] || ![finite $v]} {
+            error "wave file $path line $number is not finite: $line"
+        }
         if {[llength $times] && $t <= [lindex $times end]} {
             error "wave file $path line $number: time does not increase"
         }
@@ -47,6 +50,11 @@ proc ::dartune::measure::read_wave {path {column 0}} {
         error "wave file $path holds [llength $times] samples, too few to measure"
     }
     return [dict create t $times v $values]
+}
+
+# Tcl reads NaN and Inf as doubles, which a simulator writes after a failed step.
+proc ::dartune::measure::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
 }
 
 # Samples between t0 and t1
@@ -91,12 +99,20 @@ proc ::dartune::measure::crossings {wave {edge rise}} {
 }
 
 # A wave whose swing is under floor volts is taken as no signal, so that
-# numerical noise on a stopped output never reads as a frequency.
-proc ::dartune::measure::frequency {wave {edge rise} {floor 1e-3}} {
+# numerical noise on a stopped output never reads as a frequency. The tone must
+# also be steady: a restart burst or a dying ring is refused rather than read.
+# Every period stays within spread of the mean period, and every cycle's swing
+# within spread of the largest.
+proc ::dartune::measure::frequency {wave {edge rise} {floor 1e-3} {spread 0.1}} {
     if {$edge ni {rise fall}} {
         error "edge must be rise or fall, not $edge"
     }
     set values [dict get $wave v]
+    foreach v [concat [dict get $wave t] $values] {
+        if {![finite $v]} {
+            error "wave holds $v, not a finite number"
+        }
+    }
     set swing [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
     if {$swing < $floor} {
         error [format "swing of %.3g V is under %.3g V, no signal to measure" $swing $floor]
@@ -105,7 +121,36 @@ proc ::dartune::measure::frequency {wave {edge rise} {floor 1e-3}} {
     if {[llength $times] < 3} {
         error "only [llength $times] crossings in the window, no frequency"
     }
-    return [expr {([llength $times] - 1) / ([lindex $times end] - [lindex $times 0])}]
+    set count [expr {[llength $times] - 1}]
+    set mean [expr {([lindex $times end] - [lindex $times 0]) / $count}]
+
+    # period and swing of each cycle
+    set swings {}
+    set index 0
+    set cycle {}
+    foreach t [dict get $wave t] v $values {
+        if {$t < [lindex $times 0]} continue
+        while {$index < $count && $t > [lindex $times $index+1]} {
+            lappend swings [expr {[tcl::mathfunc::max {*}$cycle] - [tcl::mathfunc::min {*}$cycle]}]
+            set cycle {}
+            incr index
+        }
+        if {$index >= $count} break
+        lappend cycle $v
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        set period [expr {[lindex $times $k+1] - [lindex $times $k]}]
+        if {abs($period / $mean - 1.0) > $spread} {
+            error [format "irregular crossings: period %d is %.4g s against a mean of %.4g s" \
+                [expr {$k + 1}] $period $mean]
+        }
+    }
+    set largest [tcl::mathfunc::max {*}$swings]
+    set least [tcl::mathfunc::min {*}$swings]
+    if {$least < (1.0 - $spread) * $largest} {
+        error [format "unsteady swing: cycles range from %.3g to %.3g V" $least $largest]
+    }
+    return [expr {1.0 / $mean}]
 }
 
 # Harmonics by a windowed DFT
