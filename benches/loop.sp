@@ -1,6 +1,5 @@
 dartune replica loop: phase margin, swing ratio and load bias
 .include $ROOT/spice/dartune_core.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Stand-in doubler load. signoff drops this copy once dartune_doubler is a listed cell.
 .subckt dartune_doubler vdd vss vbias en sp sn dbl

@@ -1,6 +1,5 @@
 dartune core start-up, trim step and tail headroom
 .include $ROOT/spice/dartune_core.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Stand-in doubler load. signoff drops this copy once dartune_doubler is a listed cell.
 .subckt dartune_doubler vdd vss vbias en sp sn dbl
