@@ -27,7 +27,7 @@ xdbl vdd_dbl 0 vbias en sp sn dbl dartune_doubler
 xbuf vdd_buf 0 en dbl rf_out dartune_buffer
 
 * prescaler input on dbl, off as after calibration
-xpre vdd 0 0 dbl clk_div dartune_prescaler
+xpre vdd 0 0 vbias dbl clk_div dartune_prescaler
 
 * pad, Q 10 choke to vdd, 50 ohm through 10 pF
 cpad rf_out 0 200f

@@ -10,7 +10,11 @@ Rpre pre_source pre_en 1k
 Vin dbl 0 dc {vdd-0.32} sin({vdd-0.32} {famp} {fin})
 Rin dbl in 1.5k
 
-Xpre vdd 0 pre_en in clk_div dartune_prescaler
+* vbias diode as in the vtoi
+ibias vdd vbias 52u
+xmbias vbias vbias 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1
+
+Xpre vdd 0 pre_en vbias in clk_div dartune_prescaler
 
 * load: the calibration logic's input inverter
 XLn load clk_div 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

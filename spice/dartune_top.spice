@@ -5,7 +5,7 @@
 xvtoi vdd vss vtune trim3 trim2 trim1 trim0 en vtail vswref vbias dartune_vtoi
 xcore vdd vss vtail vswref vbias trim3 trim2 trim1 trim0 en dbl dartune_core
 xbuf vdd vss en dbl rf_out dartune_buffer
-xpre vdd vss pre_en dbl clk_div dartune_prescaler
+xpre vdd vss pre_en vbias dbl clk_div dartune_prescaler
 
 * estimated wire loads between blocks
 cw_vtail vtail vss 10f

@@ -9,8 +9,9 @@ T {Typed out by xschem/generate/leaf.tcl from xschem/generate/dartune_prescaler.
 C {iopin.sym} -400 -260 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -230 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -200 0 0 {name=p3 lab=pre_en}
-C {ipin.sym} -400 -170 0 0 {name=p4 lab=in}
-C {opin.sym} -400 -140 0 0 {name=p5 lab=clk_div}
+C {ipin.sym} -400 -170 0 0 {name=p4 lab=vbias}
+C {ipin.sym} -400 -140 0 0 {name=p5 lab=in}
+C {opin.sym} -400 -110 0 0 {name=p6 lab=clk_div}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RB1 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=pre_en}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=nb}

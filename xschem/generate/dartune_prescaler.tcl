@@ -3,6 +3,7 @@ cell "dartune_prescaler: self-biased inverter limiter and CML divide-by-four on 
 port iopin vdd
 port iopin vss
 port ipin pre_en
+port ipin vbias
 port ipin in
 port opin clk_div
 
