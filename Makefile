@@ -7,7 +7,7 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist schematics chain records test clean
+.PHONY: all netlist schematics chain records crossings mismatch100 test clean
 
 all: netlist
 
@@ -34,6 +34,22 @@ chain: all
 records: all
 	signoff sim signoff/dartune.toml doubler --corner tt --samples 0
 	signoff sim signoff/dartune.toml prescaler --corner tt --samples 0
+
+# each block's shortest bench at the specification's crossings, outside CI
+CROSSINGS := ss_high_cold ss_low_hot ff_low_hot ff_high_cold ss_fast_passives ff_slow_passives
+CROSSING_BENCHES := loop startup doubler prescaler
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	$(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),\
+	    signoff sim benches/crossings.toml $(b) --corner $(c) --samples 0 \
+	        > $(BUILD)/crossings/$(c).$(b).log 2>&1 || echo "$(c) $(b): failed" >> $(BUILD)/crossings/failed.txt;))
+	@cat $(BUILD)/crossings/failed.txt 2>/dev/null || echo "every crossing run finished"
+
+# 100 fixed-seed mismatch samples of the two harmonic rows at typical, outside CI
+mismatch100: all
+	@mkdir -p $(BUILD)/mismatch100
+	signoff sim signoff/dartune.toml harm --corner tt --samples 100 > $(BUILD)/mismatch100/harm.log 2>&1
+	tclsh tools/post/yield.tcl $(BUILD)/signoff/dartune.sim.harm/spec/harm
 
 # own tests, then the whole sign-off
 test: all

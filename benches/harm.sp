@@ -84,41 +84,70 @@ foreach k 1 2 3
   set fc$k = "$&fc"
 end
 
-* tuning inputs for 1.55, 2.0 and 2.5 GHz in the core, by linear interpolation
+* tuning inputs for 1.55, 2.0 and 2.5 GHz in the core, by linear interpolation,
+* then one secant step from a short run at each first guess
 let low = $fc1
 let mid = $fc2
 let high = $fc3
-let targets = vector(3)
-let targets[0] = 1.55e9
-let targets[1] = 2.0e9
-let targets[2] = 2.5e9
-let settings = vector(3)
-let index = 0
-while index < 3
-  let target = targets[index]
+* Each tran makes a new plot, so the loop keeps its values in shell variables.
+set targets = ( 1.55e9 2.0e9 2.5e9 )
+set known = ( $&low $&mid $&high )
+set tunes = ( 0.2 0.6 1.0 )
+set firsts = ( )
+foreach k 1 2 3
+  let target = $targets[$k]
   if target < mid
     let setting = 0.2 + 0.4 * (target - low) / (mid - low)
   else
     let setting = 0.6 + 0.4 * (target - mid) / (high - mid)
   end
-  if setting < 0.2
-    let setting = 0.2
+  let setting = max(0.2, min(1.0, setting))
+  set firsts = ( $firsts $&setting )
+end
+set refined = ( )
+foreach k 1 2 3
+  alterparam vt1 = $firsts[$k]
+  reset
+  tran 5p 40n 30n
+  let diff = v(xdut.xcore.sp) - v(xdut.xcore.sn)
+  meas tran first when diff=0 rise=2
+  meas tran last when diff=0 rise=7
+  let fc = 5 / (last - first)
+  let setting = $firsts[$k]
+  let target = $targets[$k]
+  let mid = $known[2]
+  * partner: the known tuning point on the far side of the target, else the middle one
+  if target > mid
+    let partner = 3
+    if setting < 0.6
+      let partner = 2
+    end
+  else
+    let partner = 1
+    if setting > 0.6
+      let partner = 2
+    end
   end
-  if setting > 1.0
-    let setting = 1.0
+  set partner = "$&partner"
+  let vp = $tunes[$partner]
+  let fp = $known[$partner]
+  let better = setting
+  if abs(fc - fp) > 1e6
+    let better = max(0.2, min(1.0, setting + (target - fc) * (setting - vp) / (fc - fp)))
   end
-  let settings[index] = setting
-  let index = index + 1
+  set refined = ( $refined $&better )
 end
 let code = $code
 let fc_code8_ghz = $fc_code8 / 1e9
-let fc_low_ghz = low / 1e9
-let fc_mid_ghz = mid / 1e9
-let fc_high_ghz = high / 1e9
-let vt_3g1 = settings[0]
-let vt_4g0 = settings[1]
-let vt_5g0 = settings[2]
-print code fc_code8_ghz fc_low_ghz fc_mid_ghz fc_high_ghz vt_3g1 vt_4g0 vt_5g0
+let fc_low_ghz = $known[1] / 1e9
+let fc_mid_ghz = $known[2] / 1e9
+let fc_high_ghz = $known[3] / 1e9
+let vt_3g1 = $refined[1]
+let vt_4g0 = $refined[2]
+let vt_5g0 = $refined[3]
+let vt_3g1_first = $firsts[1]
+let vt_5g0_first = $firsts[3]
+print code fc_code8_ghz fc_low_ghz fc_mid_ghz fc_high_ghz vt_3g1 vt_4g0 vt_5g0 vt_3g1_first vt_5g0_first
 alterparam vt1 = $&vt_3g1
 alterparam vt2 = $&vt_4g0
 alterparam vt3 = $&vt_5g0

@@ -149,6 +149,23 @@ test smallest-empty "no values, no pick" -body {
     smallest {}
 } -returnCodes error -result "no values to pick from"
 
+# Mismatch yield
+test yield-orders "the worst and the count of passes, wherever the worst stands" -body {
+    list [yield_of {30 20 27} 25] [yield_of {20 27 30} 25] [yield_of {27 30 20} 25]
+} -result [lrepeat 3 {3 2 66.66666666666667 20}]
+
+test yield-missing "a sample with no figure fails" -body {
+    yield_of {30 {} 28} 25
+} -result {3 2 66.66666666666667 28}
+
+test yield-garbled "a garbled figure is an error" -body {
+    yield_of {30 abc} 25
+} -returnCodes error -result "sample figure abc is not a finite number"
+
+test yield-empty "no samples, no yield" -body {
+    yield_of {} 25
+} -returnCodes error -result "no samples"
+
 # Band and calibration
 test coverage-full "a span past both edges covers the band" -body {
     coverage 2.9e9 5.3e9

@@ -5,7 +5,7 @@ package provide dartune::measure 1.0
 
 namespace eval ::dartune::measure {
     namespace export read_wave window frequency harmonics coverage cal_error \
-        suppression_db smallest
+        suppression_db smallest yield_of
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -226,6 +226,32 @@ proc ::dartune::measure::smallest {values} {
         error "no values to pick from"
     }
     return [tcl::mathfunc::min {*}$values]
+}
+
+# Yield of mismatch samples against a lower limit
+# A sample with no figure (an empty string) counts as a failing sample. Returns
+# the sample count, the passing count, the yield in percent and the worst figure.
+proc ::dartune::measure::yield_of {values limit} {
+    if {![llength $values]} {
+        error "no samples"
+    }
+    set passing 0
+    set figures {}
+    foreach value $values {
+        if {$value eq ""} {
+            continue
+        }
+        if {![string is double -strict $value] || ![finite $value]} {
+            error "sample figure $value is not a finite number"
+        }
+        lappend figures $value
+        if {$value >= $limit} {
+            incr passing
+        }
+    }
+    set worst [expr {[llength $figures] ? [smallest $figures] : ""}]
+    set count [llength $values]
+    return [list $count $passing [expr {100.0 * $passing / $count}] $worst]
 }
 
 # Covered share of a band, in percent

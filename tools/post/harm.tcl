@@ -6,12 +6,14 @@ lappend auto_path [file join $root tools]
 package require dartune::measure
 namespace import ::dartune::measure::*
 
-# Plateaus of the deck's schedule, each after at least 10 ns of settling
+# Plateaus of the deck's schedule, each after at least 10 ns of settling, with
+# the output frequency that each must hold within 1%
 set plateaus {
     3g1 {45e-9 75e-9}
     4g0 {85e-9 115e-9}
     5g0 {125e-9 155e-9}
 }
+set named {3g1 3.1e9 4g0 4.0e9 5g0 5.0e9}
 
 if {[catch {
     set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
@@ -25,6 +27,11 @@ if {[catch {
     foreach {name span} $plateaus {
         set piece [window $output {*}$span]
         set f_out [frequency $piece]
+        set aim [dict get $named $name]
+        if {abs($f_out / $aim - 1.0) > 0.01} {
+            error [format "plateau %s ran at %.4f GHz, not within 1%% of %.1f GHz" \
+                $name [expr {$f_out / 1e9}] [expr {$aim / 1e9}]]
+        }
         lassign [harmonics $piece [expr {$f_out / 2.0}]] first second third
         set f($name) $f_out
         set sup($name) [suppression_db $first $second $third]
