@@ -1,7 +1,7 @@
-dartune pn: phase noise at 1 MHz from 4.0 GHz, estimated from .noise of the bias paths
+dartune pn: estimate of the phase noise at 1 MHz from 4.0 GHz, from .noise of the tail, swing and op-amp paths
 .include $ROOT/spice/dartune_core.spice
 
-.param b3=0 b2=1 b1=1 b0=0 vt=0.6 dtail=0 dswing=0 running=1
+.param b3=1 b2=0 b1=0 b0=0 vt=0.6 dtail=0 dswing=0 running=1
 
 * supply, enable, trim and tuning input
 vsupply vdd 0 {vdd}
@@ -46,7 +46,26 @@ save v(xcore.sp) v(xcore.sn)
 
 * Each tran makes a new plot, so results are kept in variables.
 
-* output frequency at code 6, mid-range
+* code for 4.0 GHz out at mid-range, from code 8, since frequency goes as 16 + code
+tran 5p 40n 30n
+let diff = v(xcore.sp) - v(xcore.sn)
+meas tran first when diff=0 rise=2
+meas tran last when diff=0 rise=7
+let fc_code8 = 5 / (last - first)
+let code = floor(24 * 2.0e9 / fc_code8 - 16 + 0.5)
+let code = max(0, min(15, code))
+let bit3 = floor(code / 8)
+let bit2 = floor((code - 8 * bit3) / 4)
+let bit1 = floor((code - 8 * bit3 - 4 * bit2) / 2)
+let bit0 = code - 8 * bit3 - 4 * bit2 - 2 * bit1
+alterparam b3 = $&bit3
+alterparam b2 = $&bit2
+alterparam b1 = $&bit1
+alterparam b0 = $&bit0
+set code = "$&code"
+
+* output frequency at that code
+reset
 tran 5p 40n 30n
 let diff = v(xcore.sp) - v(xcore.sn)
 meas tran first when diff=0 rise=2
@@ -93,7 +112,8 @@ let tail_nv = $tail_noise * 1e9
 let swing_nv = $swing_noise * 1e9
 let k_tail_mhz_mv = k_tail / 1e9
 let k_swing_mhz_mv = k_swing / 1e9
-print fout_ghz k_tail_mhz_mv k_swing_mhz_mv tail_nv swing_nv pn_tail_dbc pn_swing_dbc pn_1m_dbc
+let code = $code
+print code fout_ghz k_tail_mhz_mv k_swing_mhz_mv tail_nv swing_nv pn_tail_dbc pn_swing_dbc pn_1m_dbc
 
 * CPU of the analyses, for the run-time budget
 rusage time

@@ -56,9 +56,10 @@ In the whole-chain testbench at tt the calibration stepped the code 8, 12, 14, 1
 The capacitor swing fell at every step (0.22 V peak-to-peak at code 8, 0.14 V at code 12, 63 mV at code 14)
 and died away at code 15, so the output was dead when calibration ended.
 The kick at enable had started the oscillator, and nothing restarted it.
-We reproduce it with build/work/cco2/step.sp (vtoi, core, the real doubler and buffer, code steps at 80, 140 and 200 ns)
-and check the start without the kick with build/work/cco2/nokick.sp, where the mvb hold is disabled
-and 1 fF of plate wiring imbalance is the only asymmetry.
+It was reproduced with a scratch deck of the vtoi, the core and the real doubler and buffer, with code steps at 80, 140 and 200 ns (the step deck below),
+and the start without the kick was checked with a second scratch deck in which the mvb hold was disabled
+and 1 fF of plate wiring imbalance was the only asymmetry (the no-kick deck below).
+Neither deck was kept, so the figures below cannot be rerun as they stand; startup and loop now cover both cases.
 
 The cause is the loop gain at balance, not the code step.
 For the differential half circuit, with C_x twice the timing capacitor plus the plate parasitics and C_d the drain node
@@ -85,11 +86,11 @@ Note that two things that look like cheaper cures fail:
 
 | check (tt unless noted) | before | after |
 |---|---|---|
-| step.sp, capacitor swing at code 15 | 60 mV, decaying in the chain | 212 mV, steady |
-| step.sp at ss_cold, code 15 | | 167 mV, steady |
-| nokick.sp, codes 0, 8, 15 at vtune 0.2, 0.6, 1.0 V | code 15 grows with a time constant of about 20 ns at 0.6 V | all start within 20 ns, and at ss_cold within 60 ns |
-| f_c at code 8, vtune 0.6 V (nokick.sp) | 2.22 GHz | 2.05 GHz |
-| f_c at code 15, vtune 1.0 V (nokick.sp) | 3.96 GHz | 3.49 GHz |
+| step deck, capacitor swing at code 15 | 60 mV, decaying in the chain | 212 mV, steady |
+| step deck at ss_cold, code 15 | | 167 mV, steady |
+| no-kick deck, codes 0, 8, 15 at vtune 0.2, 0.6, 1.0 V | code 15 grows with a time constant of about 20 ns at 0.6 V | all start within 20 ns, and at ss_cold within 60 ns |
+| f_c at code 8, vtune 0.6 V (no-kick deck) | 2.22 GHz | 2.05 GHz |
+| f_c at code 15, vtune 1.0 V (no-kick deck) | 3.96 GHz | 3.49 GHz |
 | startup_ns | 29.0 ns | 25.7 ns |
 | pm_deg | 62.3 deg | 69.8 deg |
 | lowest vload, code 0 and vtune 1.0 V | 0.21 V | 0.10 V |
@@ -97,7 +98,7 @@ Note that two things that look like cheaper cures fail:
 The hold at enable is kept because it shortens the start-up, but the oscillator no longer needs it.
 
 ff_hot is still open. There the tail current is about 1.7 times the tt value and the timing capacitor is at its low end,
-so A is 1.9 at code 8 and 1.8 at code 15, and step.sp shows no oscillation at any code, as it did before the fix.
+so A is 1.9 at code 8 and 1.8 at code 15, and the step deck showed no oscillation at any code, as it did before the fix.
 Wider switches (160 um) did not help there, so the next step is to find what, beyond A, damps the large-signal cycle at ff_hot.
 
 ## Doubler and output buffer: failures met
