@@ -7,7 +7,7 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist schematics chain records crossings mismatch100 test clean
+.PHONY: all netlist schematics layout chain records crossings mismatch100 test clean
 
 all: netlist
 
@@ -25,6 +25,22 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 CELLS := $(basename $(notdir $(SCHEMATICS)))
 schematics:
 	tclsh xschem/generate/leaf.tcl $(CELLS)
+
+# drawn core cells: each Magic script runs in its own folder and writes CELL.gds,
+# then the markers that Magic leaves out of its GDS are added
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_SCRIPTS := $(filter-out layout/common.tcl,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(LAYOUT_SCRIPTS))
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl tools/layout/markers.tcl tools/rules/gds.tcl
+	rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
+	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
+	    < /dev/null > magic.log 2>&1
+	@if grep -q "^Error parsing" $(BUILD)/layout/$*/magic.log || [ ! -f $(BUILD)/layout/$*/$*.gds ]; then \
+	    grep "^Error" $(BUILD)/layout/$*/magic.log; echo "layout of $* failed"; exit 1; fi
+	tclsh tools/layout/markers.tcl $(BUILD)/layout/$*/$*.gds $* $(BUILD)/layout/$*/$*.markers
+	cp $(BUILD)/layout/$*/$*.gds $@
 
 # calibrated band at typical, whole IP with its logic
 chain: all

@@ -330,3 +330,64 @@ proc ::dartune::gds::write_gds {path cell shapes} {
     puts -nonewline $handle $out
     close $handle
 }
+
+# Rectangles added to one cell of an existing file, which is rewritten in place:
+# shapes as for write_gds, in um. Magic leaves a few marker layers out of its
+# GDS (EXTBlock over rppd), and the layout scripts add them this way.
+proc ::dartune::gds::add_shapes {path cell shapes} {
+    if {![file exists $path]} {
+        error "layout $path is missing"
+    }
+    set handle [open $path rb]
+    set bytes [read $handle]
+    close $handle
+    set unit ""
+    set current ""
+    set added 0
+    set out ""
+    set offset 0
+    set size [string length $bytes]
+    while {$offset + 4 <= $size} {
+        binary scan $bytes @${offset}Sucu length type
+        if {$length < 4 || $offset + $length > $size} {
+            error "layout $path: broken record at byte $offset"
+        }
+        set data [string range $bytes [expr {$offset + 4}] [expr {$offset + $length - 1}]]
+        if {$type == 3} {
+            set unit [real8 [string range $data 8 15]]
+        }
+        if {$type == 6} {
+            set current [string trimright $data \0]
+        }
+        if {$type == 7 && $current eq $cell} {
+            if {$unit eq ""} {
+                error "layout $path has no UNITS record"
+            }
+            foreach shape $shapes {
+                lassign $shape layer datatype x0 y0 x1 y1
+                set points {}
+                foreach {x y} [list $x0 $y0 $x1 $y0 $x1 $y1 $x0 $y1 $x0 $y0] {
+                    lappend points [expr {int(round($x * 1e-6 / $unit))}] \
+                        [expr {int(round($y * 1e-6 / $unit))}]
+                }
+                append out [record 8 0]
+                append out [record 13 2 S $layer]
+                append out [record 14 2 S $datatype]
+                append out [record 16 3 I* $points]
+                append out [record 17 0]
+            }
+            set added 1
+        }
+        append out [string range $bytes $offset [expr {$offset + $length - 1}]]
+        incr offset $length
+        if {$type == 4} {
+            break
+        }
+    }
+    if {!$added} {
+        error "layout $path has no cell $cell"
+    }
+    set handle [open $path wb]
+    puts -nonewline $handle $out
+    close $handle
+}

@@ -1,0 +1,129 @@
+# Drawing primitives shared by the cell scripts: devices from the kit's Magic
+# generators, placement, via stacks and the drops from a terminal to its net's bus.
+# Coordinates are in um. Each script runs in its own folder under build/layout.
+
+snap internal
+set stack {m1 via1 m2 via2 m3 via3 m4 via4 m5}
+
+proc um {value} {
+    return "${value}um"
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# A device in a cell of its own; returns where its terminals and box lie.
+# The generator's port labels are erased, since they would reach the flattened
+# layout as stray pins.
+proc device {name kind params pins} {
+    file delete -force $name.mag
+    load $name -force
+    box 0 0 0 0
+    set p [sg13g2::${kind}_defaults]
+    foreach {key value} $params {
+        dict set p $key $value
+    }
+    sg13g2::${kind}_draw $p
+    save $name
+    set spots {}
+    foreach pin $pins {
+        if {[catch {findlabel $pin}]} {
+            error "device $name has no terminal $pin"
+        }
+        lassign [box values] x1 y1
+        dict set spots $pin [list $x1 $y1]
+    }
+    select top cell
+    dict set spots bbox [box values]
+    erase labels
+    save $name
+    return $spots
+}
+
+# single-finger MOS with its own guard ring; fingers of one schematic device are
+# separate instances, which LVS merges
+proc mos {name kind w l} {
+    return [device $name sg13_lv_$kind \
+        [list w $w l $l nf 1 guard 1 topc 0 botc 1 set_y_to_guard 0.6] {D S G}]
+}
+
+proc place {instance cell x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $instance
+}
+
+# metal pads, then each cut, from layer "from" up to "to"
+proc via {x y from to {half 0.13} {pad 0.13}} {
+    global stack
+    set a [lsearch $stack $from]
+    set b [lsearch $stack $to]
+    for {set k $a} {$k <= $b} {incr k 2} {
+        rect [lindex $stack $k] [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    }
+    for {set k [expr {$a + 1}]} {$k < $b} {incr k 2} {
+        rect [lindex $stack $k] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Metal3 from a terminal's Metal2 to a Metal4 bus at ybus
+proc drop {x y ybus} {
+    via $x $y m2 m3
+    via $x $ybus m3 m4
+    set low [expr {min($y, $ybus) - 0.15}]
+    set high [expr {max($y, $ybus) + 0.15}]
+    rect m3 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+}
+
+# horizontal Metal4 bus
+proc bus {y x1 x2} {
+    rect m4 [expr {$x1 - 0.3}] [expr {$y - 0.15}] [expr {$x2 + 0.3}] [expr {$y + 0.15}]
+}
+
+# terminal of a placed cell: spots as returned by device, origin at ox oy
+proc terminal {spots pin ox oy} {
+    lassign [dict get $spots $pin] x y
+    return [list [expr {$ox + $x}] [expr {$oy + $y}]]
+}
+
+# drop from a terminal to a bus; returns the x of the drop. A MOS gate pad
+# alone is under the Metal2 minimum area, so it gets a patch.
+proc connect {spots pin ox oy ybus} {
+    lassign [terminal $spots $pin $ox $oy] x y
+    if {$pin eq "G"} {
+        rect m2 [expr {$x - 0.2}] [expr {$y - 0.55}] [expr {$x + 0.2}] [expr {$y + 0.145}]
+    }
+    drop $x $y $ybus
+    return $x
+}
+
+# port label on a bus, at its left end
+proc pin {net x y {layer metal4}} {
+    box [um $x] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net c $layer
+    port make
+}
+
+# Markers that Magic leaves out of its GDS, for the post step: EXTBlock (111/0)
+# over each rppd, 0.18 um beyond its poly
+set markers {}
+proc extblock {spots ox oy} {
+    global markers
+    lassign [dict get $spots bbox] x0 y0 x1 y1
+    lappend markers [list 111 0 [expr {$ox + $x0 - 0.18}] [expr {$oy + $y0 - 0.18}] \
+        [expr {$ox + $x1 + 0.18}] [expr {$oy + $y1 + 0.18}]]
+}
+
+# writes CELL.gds and CELL.markers in the run folder
+proc finish {cell} {
+    global markers
+    save $cell
+    gds write $cell.gds
+    set handle [open $cell.markers w]
+    foreach marker $markers {
+        puts $handle $marker
+    }
+    close $handle
+}
