@@ -1,6 +1,6 @@
 dartune_doubler and dartune_buffer: doubled wave at dbl and into 50 ohm, with tail and duty skews
 
-.param fc=2.5g amp=0.13 duty=0.5 plate=0.6 edge=30p enlow=vdd
+.param fc=2.5g amp=0.18 duty=0.5 plate=0.6 edge=30p enlow=vdd
 .param per={1/fc} trise={duty/fc}
 
 * supplies, one per block for the current figures; the output stage draws through the choke
@@ -17,7 +17,8 @@ xmbias vbias vbias 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1
 ven en_src 0 pwl(0 {enlow} 1n {enlow} 1.05n {vdd})
 ren en_src en 200
 
-* plate sawtooths in opposite phase, 300 ohm each; their difference is a triangle of +-amp
+* plate sawtooths in opposite phase, 300 ohm each; their difference is a triangle of +-amp,
+* 0.18 V and 0.32 V at the ends of the range that the mvb must deliver
 vsp sp_src 0 pwl(0 {plate-amp} {edge} {plate} {trise} {plate} {trise+edge} {plate+amp} {per} {plate-amp}) r=0
 vsn sn_src 0 pwl(0 {plate} {edge} {plate+amp} {trise} {plate-amp} {trise+edge} {plate} {per} {plate}) r=0
 rsp sp_src sp 300
@@ -40,13 +41,14 @@ rload load 0 50
 set num_threads=1
 let fail = 0
 
-* run list: name, fc, amp, duty, tail skew
+* run list: fc, amp, duty, tail skew
 let nrun = 8
-compose fcs values 1.55e9 2.5e9 1.55e9 1.55e9 1.55e9 1.55e9 2.5e9 2.5e9
-compose amps values 0.13 0.13 0.13 0.13 0.13 0.13 0.1 0.17
+compose fcs values 1.55e9 2.5e9 1.55e9 1.55e9 1.55e9 1.55e9 2.5e9 1.55e9
+compose amps values 0.18 0.18 0.18 0.18 0.18 0.18 0.32 0.32
 compose duties values 0.5 0.5 0.5 0.5 0.495 0.505 0.5 0.5
 compose skews values 1 1 1.015 0.985 1 1 1 1
-let mult0 = @n.xdbl.xm5.nsg13_lv_nmos[mult]
+let margin = vector(4)
+let margin = margin + 1
 
 let k = 0
 while k < nrun
@@ -61,8 +63,9 @@ while k < nrun
   alter @n.xdbl.xm5.nsg13_lv_nmos[mult] = $&sk
   let tset = 20e-9
   let tstop = tset + 10/f
+  save all @n.xdbl.xm5.nsg13_lv_nmos[vsat] @n.xdbl.xm6.nsg13_lv_nmos[vsat] @n.xdbl.xm9.nsg13_lv_nmos[vsat] @n.xdbl.xm12.nsg13_lv_nmos[vsat]
   tran 2p $&tstop 15e-9
-  linearize v(dbl) v(load) i(vdbl) i(vbuf) i(vout)
+  linearize v(dbl) v(load) i(vdbl) i(vbuf) i(vout) @n.xdbl.xm5.nsg13_lv_nmos[vsat] @n.xdbl.xm6.nsg13_lv_nmos[vsat] @n.xdbl.xm9.nsg13_lv_nmos[vsat] @n.xdbl.xm12.nsg13_lv_nmos[vsat]
   let t = time
   let om = 2*pi*f
   let win = t ge tset
@@ -88,6 +91,18 @@ while k < nrun
   if lh2 < 1e-3
     let fail = 1
   end
+
+  * tail V_DS - V_DSsat over the measured cycles, at the highest drive of each frequency
+  if k = 1 or k = 6 or k = 7
+    let m5 = vecmin(@n.xdbl.xm5.nsg13_lv_nmos[vsat] + 1 - win)
+    let m6 = vecmin(@n.xdbl.xm6.nsg13_lv_nmos[vsat] + 1 - win)
+    let m9 = vecmin(@n.xdbl.xm9.nsg13_lv_nmos[vsat] + 1 - win)
+    let m12 = vecmin(@n.xdbl.xm12.nsg13_lv_nmos[vsat] + 1 - win)
+    let margin[0] = min(margin[0], m5)
+    let margin[1] = min(margin[1], m6)
+    let margin[2] = min(margin[2], m9)
+    let margin[3] = min(margin[3], m12)
+  end
   if dh2 < 1e-3
     let fail = 1
   end
@@ -100,6 +115,8 @@ while k < nrun
     echo "sup_3g1_db = $&sup"
     echo "sup_dbl_3g1_db = $&sup_dbl"
     echo "dbl_dc_v = $&ddc"
+    echo "idd_doubler_ma_3g1 = $&idbl"
+    echo "idd_buffer_ma_3g1 = $&ibuf"
   end
   if k = 1
     echo "dbl_2f_mv_5g0 = $&dbl_mv"
@@ -124,15 +141,26 @@ while k < nrun
     echo "sup_duty_plus_db = $&sup"
   end
   if k = 6
-    echo "load_2f_mv_5g0_drive100 = $&load_mv"
-    echo "dbl_2f_mv_5g0_drive100 = $&dbl_mv"
+    echo "load_2f_mv_5g0_drive320 = $&load_mv"
+    echo "dbl_2f_mv_5g0_drive320 = $&dbl_mv"
+    echo "sup_5g0_drive320_db = $&sup"
+    echo "idd_doubler_ma_drive320 = $&idbl"
+    echo "idd_buffer_ma_drive320 = $&ibuf"
   end
   if k = 7
-    echo "load_2f_mv_5g0_drive170 = $&load_mv"
-    echo "dbl_2f_mv_5g0_drive170 = $&dbl_mv"
+    echo "load_2f_mv_3g1_drive320 = $&load_mv"
+    echo "dbl_2f_mv_3g1_drive320 = $&dbl_mv"
+    echo "sup_3g1_drive320_db = $&sup"
   end
   let k = k + 1
 end
+
+let cell_tail_mv = 1000*min(margin[0], margin[1])
+let pre1_tail_mv = 1000*margin[3]
+let pre2_tail_mv = 1000*margin[2]
+echo "tail_margin_cell_mv = $&cell_tail_mv"
+echo "tail_margin_pre1_mv = $&pre1_tail_mv"
+echo "tail_margin_pre2_mv = $&pre2_tail_mv"
 
 * enable: cell gate and buffer output gate bias 10 ns after en rises at 1 ns, no drive
 alterparam amp = 0

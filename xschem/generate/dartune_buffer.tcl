@@ -1,4 +1,4 @@
-cell "dartune_buffer: follower, pre-stage and open-drain cascode"
+cell "dartune_buffer: cascoded common-source pre-stage and open-drain cascode"
 
 port iopin vdd
 port iopin vss
@@ -8,20 +8,43 @@ port opin rf_out
 
 pmos MI1 enb en vdd 1u 0.13u 1 "enable inverter"
 nmos MI2 enb en vss 0.5u 0.13u 1
-pmos MPS rt enb vdd 10u 0.13u 2 "reference switch"
-rppd RREF rt nb 1e-6 6.1e-6 "1.6k sets about 300 uA, enough to charge the coupling caps fast"
-nmos MB nb nb vss 6u 0.13u 2 "reference diode, 50 uA/um"
-nmos MBO nb enb vss 1u 0.13u 1 "mirrors off while en is low"
-nmos MF vdd in fo 20u 0.13u 4 "follower, keeps dbl light"
-nmos MFS fo nb vss 20u 0.13u 4 "1 mA follower sink"
-cmim C1 fo pg 23e-6 23e-6 "0.8 pF"
-rppd RB1 nb pg 1e-6 11.4e-6 "3k gate bias, settles in 15 ns"
-nmos MP pre pg vss 50u 0.13u 10 "pre-stage 2.5 mA"
-rsil RP vdd pre 2e-6 52e-6 "185 ohm, pre near 0.74 V"
-cmim C2 pre og 25.8e-6 25.8e-6 "1 pF"
-rppd RB2 nb og 1e-6 7.5e-6 "2k gate bias"
-nmos MO oc og vss 130u 0.13u 26 "output 6.5 mA at 50 uA/um"
-nmos MC rf_out vdd oc 130u 0.13u 26 "cascode, open drain"
-wire CW1 fo 3f
+pmos MEP ec enb vdd 4u 0.13u 1 "cascode gates, low while en is low"
+nmos MEN ec enb vss 1u 0.13u 1
+cmim CEC ec vss 20e-6 20e-6 "0.6 pF, AC ground for the cascode gates"
+
+nmos MN1 vbn vbn vss 2u 0.13u 1 "beta multiplier at the density of the signal devices, K = 8"
+nmos MN2 nd2 vbn ns2 16u 0.13u 8
+rsil R1 ns2 vss 0.5e-6 103e-6 "1.4k. rsil on purpose, its tempco adds current when cold and holds the output gain at ss_cold"
+pmos MP1 nd2 nd2 vdd 10u 0.5u 2
+pmos MP2 vbn nd2 vdd 10u 0.5u 2
+pmos MSP st enb vdd 1u 2u 1 start-up
+nmos MSN st vbn vss 1u 0.13u 1
+nmos MSOFF st enb vss 0.5u 0.13u 1
+nmos MST nd2 st vbn 4u 0.13u 1
+pmos MBPOFF nd2 en vdd 1u 0.13u 1
+nmos MBNOFF vbn enb vss 1u 0.13u 1
+
+pmos MPA na nd2 vdd 10u 0.5u 2 "pre-stage reference"
+nmos MBA na na nas 2u 0.13u 1
+nmos MSA nas en vss 4u 0.13u 1 "opens the diode while en is low"
+cmim CNA na vss 18e-6 18e-6 "0.5 pF, holds na at 2f"
+pmos MPB nb nd2 vdd 10u 0.5u 2 "output stage reference"
+nmos MBB nb nb nbs 2u 0.13u 1
+nmos MSB nbs en vss 4u 0.13u 1
+pmos MPUG pg en vdd 1u 0.13u 1 "holds the coupled gates at vdd while en is low"
+pmos MPUO og en vdd 1u 0.13u 1
+
+cmim C1 in pg 10e-6 10e-6 "0.15 pF, keeps dbl light"
+rppd RB1 na pg 1e-6 4e-6 "1.1k, high-pass near 0.9 GHz trims the 1st harmonic"
+nmos MP pc pg vss 32u 0.13u 4 "pre-stage, drives the output gate through C2"
+nmos MPC pre ec pc 32u 0.13u 4 "cascode, removes the Miller load from dbl"
+rppd RP vdd pre 4e-6 4e-6 "270 ohm, pre pole near 5 GHz"
+cmim C2 pre og 16.2e-6 16.2e-6 "0.4 pF"
+rppd RB2 nb og 1e-6 11e-6 "2.9k gate bias"
+nmos MO oc og vss 80u 0.13u 16 "output, 80 um for gain into the 50 ohm pad"
+nmos MC rf_out ec oc 80u 0.13u 16 "cascode, open drain"
+wire CW1 pg 3f
 wire CW2 pre 5f
 wire CW3 og 5f
+
+note "While en is low the gates of MP and MO are held at vdd with both cascodes off, so at enable the coupling capacitors discharge into the reference diodes."
