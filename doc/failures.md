@@ -199,6 +199,14 @@ The operating point of a perfectly symmetric CML divider is its metastable state
 
 With pre_en low the dividers' outputs rise to vdd, which turns both converter inputs on. An NMOS that pulled the mirror output low then carried 133 µA from vdd through the PMOS mirror and the input pair. A PMOS on the mirror gate and another on the mirror output now hold both at vdd, so there is no current path, and clk_div rests high. While off, every inverter footer is open and yo is held at vdd, so the chain and the clock driver draw no current either.
 
+### CML front end at the corners, first attempt (F3)
+
+F3 asked for a CML limiter on dbl with gm R held by the constant-gm bias. A draft with three CML stages on rppd loads had its tails in triode (I R/2 too large for the headroom), a stage gain near 1.2, and latches that stayed balanced with a hold gm R near 1. It was replaced by five AC-coupled common-source stages biased from a replica of vbias, two DC-coupled CML driver stages with a 70 mV built-in offset, and stronger dividers (hold gm R near 2). With 50 mV peak from 1.5 kohm and a flip-flop on clk_div, every period was right only up to 4.0 GHz at tt (one wrong period at 5.0 GHz), up to 6.0 GHz at ff_hot and at no frequency at ss_cold. With the input still the dividers gave 3 edges at tt and 101 at ff_hot, at 3.9 mA at tt (prescaler bench, schematic, in a separate copy of the project).
+
+The conflict is between the offset and the signal. The dividers run free unless their clock is held about 0.24 V to one side, while a 50 mV input gave only +-0.15 V of clock at 6 GHz, because a CML or common-source stage here gains only 1.2 to 1.5 at 8 GHz. A 45 mV offset let the dividers run (127 still edges at tt), and 70 mV broke division at 6 GHz. A cross-coupled hysteresis pair in the first driver divided at 6 GHz at tt but gave 64 still edges at tt and 110 at ff_hot. With dbl at 0.75 V at ss_cold the follower's tail went into triode, which AC coupling of the follower gate fixed, and the coupling capacitors settled in 13 to 29 ns through 20 kohm until fast-start switches shorted the bias resistors for the first 4.5 ns.
+
+This attempt did not go into the design, which keeps the first cut's inverter chain until a front end divides at every corner.
+
 ## Integration
 
 ### A stopped output read as a frequency
