@@ -101,6 +101,16 @@ ff_hot is still open. There the tail current is about 1.7 times the tt value and
 so A is 1.9 at code 8 and 1.8 at code 15, and the step deck showed no oscillation at any code, as it did before the fix.
 Wider switches (160 um) did not help there, so the next step is to find what, beyond A, damps the large-signal cycle at ff_hot.
 
+### Loop gain against swing at the corners, first attempt (F1, F2)
+
+F1 asks for a small-signal loop gain at the balanced point of at least 1.5 times the gain that oscillation needs, at every corner and at both ends of code and vtune. The review of the revised architecture (V1) showed that a true relaxation with A of 4 or more cannot be had here, since it needs an f_T near ten times f_c, so the aim is a near-sinusoidal core with margin and a controlled plate drive of 180 to 320 mV.
+
+The attempt, in a separate copy of the project, cut the switches from 100 to 50 um (less drain capacitance), raised the timing capacitor to 0.47 pF, and put a 910 ohm rppd in series with each load unit with wider PMOS fingers, so the load is more linear and gm R at balance higher for the same swing. In the V-to-I a common-gate input held the tuning node at a mid-point made from an I_B R drop, so the tuning current no longer carried a V_GS, which had halved the tail at ss_cold (F2, V3), and V_sw was taken from a copy of the same tuning path.
+
+At tt it ran at 2.10 GHz at code 8 with 205 to 211 mV of plate drive, but the margin was only 1.07 to 1.35 where it was measured, and at ff_hot, code 15, the balanced point was damped (net plate conductance +1.10 and +0.61 mS at vtune 0.2 and 1.0 V). At ss_cold the core gave no steady tone, with the drains near 0.1 V and the replica drain swinging between 0.05 and 0.7 V although the replica loop's AC phase margin read 65 to 75 degrees. In the whole chain at tt, harm's 3.1 GHz plateau ran at 2.48 GHz, so its tuning curve did not fit the plateau search. The trim legs kept only about 0.15 V at ss_cold because the follower lifts xt to about 0.93 V, and a vtail driven by the tail diode alone left vtail at high impedance, which the core kicked.
+
+This attempt did not go into the design. The next step is the review's own proposal, a load of two to three times the resistance with a swing clamp held by a replica of the clamp, or a stronger regeneration pair, with the margin measured in the loop bench at both ends of code and vtune. Note that `reset` in an ngspice control loop undoes an earlier `alter` of an AC magnitude, so the alter must follow each reset.
+
 ## Doubler and output buffer: failures met
 
 ### Design as it stands
