@@ -1,13 +1,6 @@
 dartune replica loop: phase margin, swing ratio and load bias
 .include $ROOT/spice/dartune_core.spice
 
-* Stand-in doubler load. signoff drops this copy once dartune_doubler is a listed cell.
-.subckt dartune_doubler vdd vss vbias en sp sn dbl
-cp sp vss 150f
-cn sn vss 150f
-rd dbl vdd 1k
-.ends
-
 .param vt=0.6 b3=1 b2=0 b1=0 b0=0
 
 * supply, tuning input, enable and trim

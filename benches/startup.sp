@@ -1,13 +1,6 @@
 dartune core start-up, trim step and tail headroom
 .include $ROOT/spice/dartune_core.spice
 
-* Stand-in doubler load. signoff drops this copy once dartune_doubler is a listed cell.
-.subckt dartune_doubler vdd vss vbias en sp sn dbl
-cp sp vss 150f
-cn sn vss 150f
-rd dbl vdd 1k
-.ends
-
 .param vt=0.2 b3=0 b2=0 b1=0 b0=0 b0next=1 tstep=45n
 
 * supply, tuning input, enable and trim
