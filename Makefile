@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlist schematics layout chain records crossings mismatch100 test clean
 
-all: netlist
+all: netlist layout
 
 # leaf netlists
 # xschem needs a ~/.xschem even when HOME is empty, and parallel runs need the memory undo.
@@ -46,10 +46,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl tools/layout/markers.tcl t
 chain: all
 	signoff sim signoff/dartune.toml chain --corner tt
 
-# block benches that no row uses, recorded at typical
+# block benches that no row uses, recorded at typical from the schematics
 records: all
-	signoff sim signoff/dartune.toml doubler --corner tt --samples 0
-	signoff sim signoff/dartune.toml prescaler --corner tt --samples 0
+	signoff sim benches/crossings.toml doubler --corner tt --samples 0 -j 1
+	signoff sim benches/crossings.toml prescaler --corner tt --samples 0 -j 1
 
 # each block's shortest bench at the specification's crossings, outside CI
 CROSSINGS := ss_high_cold ss_low_hot ff_low_hot ff_high_cold ss_fast_passives ff_slow_passives

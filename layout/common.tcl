@@ -16,8 +16,10 @@ proc rect {layer x1 y1 x2 y2} {
 
 # A device in a cell of its own; returns where its terminals and box lie.
 # The generator's port labels are erased, since they would reach the flattened
-# layout as stray pins.
-proc device {name kind params pins} {
+# layout as stray pins. A turn (upsidedown, clockwise) is applied to the drawn
+# device, so a row above a channel can drop its terminals into it and a long
+# resistor can lie across the cell.
+proc device {name kind params pins {turn {}}} {
     file delete -force $name.mag
     load $name -force
     box 0 0 0 0
@@ -26,6 +28,11 @@ proc device {name kind params pins} {
         dict set p $key $value
     }
     sg13g2::${kind}_draw $p
+    if {$turn ne ""} {
+        select top cell
+        select area
+        $turn
+    }
     save $name
     set spots {}
     foreach pin $pins {
@@ -37,6 +44,9 @@ proc device {name kind params pins} {
     }
     select top cell
     dict set spots bbox [box values]
+    if {$turn eq "upsidedown"} {
+        dict set spots flip 1
+    }
     erase labels
     save $name
     return $spots
@@ -44,9 +54,9 @@ proc device {name kind params pins} {
 
 # single-finger MOS with its own guard ring; fingers of one schematic device are
 # separate instances, which LVS merges
-proc mos {name kind w l} {
+proc mos {name kind w l {flip 0}} {
     return [device $name sg13_lv_$kind \
-        [list w $w l $l nf 1 guard 1 topc 0 botc 1 set_y_to_guard 0.6] {D S G}]
+        [list w $w l $l nf 1 guard 1 topc 0 botc 1 set_y_to_guard 0.6] {D S G} [expr {$flip ? "upsidedown" : ""}]]
 }
 
 proc place {instance cell x y} {
@@ -89,11 +99,14 @@ proc terminal {spots pin ox oy} {
 }
 
 # drop from a terminal to a bus; returns the x of the drop. A MOS gate pad
-# alone is under the Metal2 minimum area, so it gets a patch.
+# alone is under the Metal2 minimum area, so it gets a patch on the side
+# away from the device.
 proc connect {spots pin ox oy ybus} {
     lassign [terminal $spots $pin $ox $oy] x y
-    if {$pin eq "G"} {
+    if {$pin eq "G" && ![dict exists $spots flip]} {
         rect m2 [expr {$x - 0.2}] [expr {$y - 0.55}] [expr {$x + 0.2}] [expr {$y + 0.145}]
+    } elseif {$pin eq "G"} {
+        rect m2 [expr {$x - 0.2}] [expr {$y - 0.145}] [expr {$x + 0.2}] [expr {$y + 0.55}]
     }
     drop $x $y $ybus
     return $x

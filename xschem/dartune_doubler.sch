@@ -287,25 +287,4 @@ C {sg13g2_pr/rsil.sym} 1440 1440 0 0 {name=RL2 w=2e-6 l=56e-6 model=rsil body=vs
 C {lab_pin.sym} 1440 1410 0 0 {name=l181 lab=vdd}
 C {lab_pin.sym} 1440 1470 0 0 {name=l182 lab=dl}
 T {200 ohm load of the large drains} 1400 1490 0 0 0.2 0.2 {}
-C {capa.sym} 1680 1440 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 1680 1410 0 0 {name=l183 lab=dbl}
-C {lab_pin.sym} 1680 1470 0 0 {name=l184 lab=vss}
-C {capa.sym} 0 1680 0 0 {name=CW2 m=1 value=3f}
-C {lab_pin.sym} 0 1650 0 0 {name=l185 lab=gp}
-C {lab_pin.sym} 0 1710 0 0 {name=l186 lab=vss}
-C {capa.sym} 240 1680 0 0 {name=CW3 m=1 value=3f}
-C {lab_pin.sym} 240 1650 0 0 {name=l187 lab=gn}
-C {lab_pin.sym} 240 1710 0 0 {name=l188 lab=vss}
-C {capa.sym} 480 1680 0 0 {name=CW4 m=1 value=3f}
-C {lab_pin.sym} 480 1650 0 0 {name=l189 lab=op}
-C {lab_pin.sym} 480 1710 0 0 {name=l190 lab=vss}
-C {capa.sym} 720 1680 0 0 {name=CW5 m=1 value=3f}
-C {lab_pin.sym} 720 1650 0 0 {name=l191 lab=on}
-C {lab_pin.sym} 720 1710 0 0 {name=l192 lab=vss}
-C {capa.sym} 960 1680 0 0 {name=CW6 m=1 value=2f}
-C {lab_pin.sym} 960 1650 0 0 {name=l193 lab=o1n}
-C {lab_pin.sym} 960 1710 0 0 {name=l194 lab=vss}
-C {capa.sym} 1200 1680 0 0 {name=CW7 m=1 value=2f}
-C {lab_pin.sym} 1200 1650 0 0 {name=l195 lab=o1p}
-C {lab_pin.sym} 1200 1710 0 0 {name=l196 lab=vss}
-T {While en is low every coupled gate is held at vdd and the replica path is open, so at enable the coupling capacitors discharge into the replica diodes instead of being charged from the mirror currents.} -400 1960 0 0 0.25 0.25 {}
+T {While en is low every coupled gate is held at vdd and the replica path is open, so at enable the coupling capacitors discharge into the replica diodes instead of being charged from the mirror currents.} -400 1720 0 0 0.25 0.25 {}

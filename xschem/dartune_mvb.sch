@@ -202,21 +202,4 @@ C {lab_pin.sym} 700 960 0 0 {name=l134 lab=hold}
 C {lab_pin.sym} 740 990 0 1 {name=l135 lab=sn}
 C {lab_pin.sym} 740 960 0 1 {name=l136 lab=vdd}
 T {carries tail 2 and keeps MS2 off until the loop has settled} 680 1010 0 0 0.2 0.2 {}
-C {capa.sym} 960 960 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 960 930 0 0 {name=l137 lab=sp}
-C {lab_pin.sym} 960 990 0 0 {name=l138 lab=vss}
-T {estimated wire load} 920 1010 0 0 0.2 0.2 {}
-C {capa.sym} 1200 960 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 1200 930 0 0 {name=l139 lab=sn}
-C {lab_pin.sym} 1200 990 0 0 {name=l140 lab=vss}
-T {estimated wire load} 1160 1010 0 0 0.2 0.2 {}
-C {capa.sym} 1440 960 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 1440 930 0 0 {name=l141 lab=dp}
-C {lab_pin.sym} 1440 990 0 0 {name=l142 lab=vss}
-T {estimated wire load} 1400 1010 0 0 0.2 0.2 {}
-C {capa.sym} 1680 960 0 0 {name=CW4 m=1 value=5f}
-C {lab_pin.sym} 1680 930 0 0 {name=l143 lab=dn}
-C {lab_pin.sym} 1680 990 0 0 {name=l144 lab=vss}
-T {estimated wire load} 1640 1010 0 0 0.2 0.2 {}
 T {Every load has 31 fingers on each side, so the drain capacitance does not move with the code.} -400 1240 0 0 0.25 0.25 {}
-T {CW1 to CW4 are estimated wire loads.} -400 1280 0 0 0.25 0.25 {}

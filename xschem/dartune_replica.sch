@@ -43,79 +43,70 @@ C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=CF model=cap_cmim w=18e-6 l=18e-6 m=1
 C {lab_pin.sym} 960 -30 0 0 {name=l15 lab=vload}
 C {lab_pin.sym} 960 30 0 0 {name=l16 lab=vdd}
 T {0.5 pF to vdd} 920 50 0 0 0.2 0.2 {}
-C {capa.sym} 1200 0 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=vrep}
-C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=vss}
-T {estimated wire load} 1160 50 0 0 0.2 0.2 {}
-C {capa.sym} 1440 0 0 0 {name=CW2 m=1 value=10f}
-C {lab_pin.sym} 1440 -30 0 0 {name=l19 lab=vload}
-C {lab_pin.sym} 1440 30 0 0 {name=l20 lab=vss}
-T {estimated wire load, runs to the mvb} 1400 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=ML0 l=0.13u w=9.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 1660 0 0 0 {name=l22 lab=vctl}
-C {lab_pin.sym} 1700 30 0 1 {name=l23 lab=vrep}
-C {lab_pin.sym} 1700 0 0 1 {name=l24 lab=vdd}
-T {half-width copies of the mvb fingers} 1640 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=ML3 l=0.13u w=4.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 210 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} -20 240 0 0 {name=l26 lab=g3}
-C {lab_pin.sym} 20 270 0 1 {name=l27 lab=vrep}
-C {lab_pin.sym} 20 240 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 240 0 0 {name=ML2 l=0.13u w=2.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 210 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 220 240 0 0 {name=l30 lab=g2}
-C {lab_pin.sym} 260 270 0 1 {name=l31 lab=vrep}
-C {lab_pin.sym} 260 240 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 240 0 0 {name=ML1 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 210 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 460 240 0 0 {name=l34 lab=g1}
-C {lab_pin.sym} 500 270 0 1 {name=l35 lab=vrep}
-C {lab_pin.sym} 500 240 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 240 0 0 {name=ML00 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 210 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 700 240 0 0 {name=l38 lab=g0}
-C {lab_pin.sym} 740 270 0 1 {name=l39 lab=vrep}
-C {lab_pin.sym} 740 240 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 240 0 0 {name=MG3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 210 0 1 {name=l41 lab=g3}
-C {lab_pin.sym} 940 240 0 0 {name=l42 lab=trim3}
-C {lab_pin.sym} 980 270 0 1 {name=l43 lab=vctl}
-C {lab_pin.sym} 980 240 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MG3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 210 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 1180 240 0 0 {name=l46 lab=trim3}
-C {lab_pin.sym} 1220 270 0 1 {name=l47 lab=g3}
-C {lab_pin.sym} 1220 240 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 240 0 0 {name=MG2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 210 0 1 {name=l49 lab=g2}
-C {lab_pin.sym} 1420 240 0 0 {name=l50 lab=trim2}
-C {lab_pin.sym} 1460 270 0 1 {name=l51 lab=vctl}
-C {lab_pin.sym} 1460 240 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 240 0 0 {name=MG2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 210 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 1660 240 0 0 {name=l54 lab=trim2}
-C {lab_pin.sym} 1700 270 0 1 {name=l55 lab=g2}
-C {lab_pin.sym} 1700 240 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MG1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 450 0 1 {name=l57 lab=g1}
-C {lab_pin.sym} -20 480 0 0 {name=l58 lab=trim1}
-C {lab_pin.sym} 20 510 0 1 {name=l59 lab=vctl}
-C {lab_pin.sym} 20 480 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 480 0 0 {name=MG1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 450 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 220 480 0 0 {name=l62 lab=trim1}
-C {lab_pin.sym} 260 510 0 1 {name=l63 lab=g1}
-C {lab_pin.sym} 260 480 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 480 0 0 {name=MG0N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 450 0 1 {name=l65 lab=g0}
-C {lab_pin.sym} 460 480 0 0 {name=l66 lab=trim0}
-C {lab_pin.sym} 500 510 0 1 {name=l67 lab=vctl}
-C {lab_pin.sym} 500 480 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 480 0 0 {name=MG0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 450 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 700 480 0 0 {name=l70 lab=trim0}
-C {lab_pin.sym} 740 510 0 1 {name=l71 lab=g0}
-C {lab_pin.sym} 740 480 0 1 {name=l72 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=ML0 l=0.13u w=9.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=vctl}
+C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=vrep}
+C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vdd}
+T {half-width copies of the mvb fingers} 1160 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=ML3 l=0.13u w=4.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 1420 0 0 0 {name=l22 lab=g3}
+C {lab_pin.sym} 1460 30 0 1 {name=l23 lab=vrep}
+C {lab_pin.sym} 1460 0 0 1 {name=l24 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=ML2 l=0.13u w=2.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 1660 0 0 0 {name=l26 lab=g2}
+C {lab_pin.sym} 1700 30 0 1 {name=l27 lab=vrep}
+C {lab_pin.sym} 1700 0 0 1 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=ML1 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 210 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} -20 240 0 0 {name=l30 lab=g1}
+C {lab_pin.sym} 20 270 0 1 {name=l31 lab=vrep}
+C {lab_pin.sym} 20 240 0 1 {name=l32 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 240 0 0 {name=ML00 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 210 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 220 240 0 0 {name=l34 lab=g0}
+C {lab_pin.sym} 260 270 0 1 {name=l35 lab=vrep}
+C {lab_pin.sym} 260 240 0 1 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 240 0 0 {name=MG3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 210 0 1 {name=l37 lab=g3}
+C {lab_pin.sym} 460 240 0 0 {name=l38 lab=trim3}
+C {lab_pin.sym} 500 270 0 1 {name=l39 lab=vctl}
+C {lab_pin.sym} 500 240 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 240 0 0 {name=MG3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 210 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 700 240 0 0 {name=l42 lab=trim3}
+C {lab_pin.sym} 740 270 0 1 {name=l43 lab=g3}
+C {lab_pin.sym} 740 240 0 1 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 240 0 0 {name=MG2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 210 0 1 {name=l45 lab=g2}
+C {lab_pin.sym} 940 240 0 0 {name=l46 lab=trim2}
+C {lab_pin.sym} 980 270 0 1 {name=l47 lab=vctl}
+C {lab_pin.sym} 980 240 0 1 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MG2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 210 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 1180 240 0 0 {name=l50 lab=trim2}
+C {lab_pin.sym} 1220 270 0 1 {name=l51 lab=g2}
+C {lab_pin.sym} 1220 240 0 1 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 240 0 0 {name=MG1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 210 0 1 {name=l53 lab=g1}
+C {lab_pin.sym} 1420 240 0 0 {name=l54 lab=trim1}
+C {lab_pin.sym} 1460 270 0 1 {name=l55 lab=vctl}
+C {lab_pin.sym} 1460 240 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 240 0 0 {name=MG1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 210 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 1660 240 0 0 {name=l58 lab=trim1}
+C {lab_pin.sym} 1700 270 0 1 {name=l59 lab=g1}
+C {lab_pin.sym} 1700 240 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MG0N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=l61 lab=g0}
+C {lab_pin.sym} -20 480 0 0 {name=l62 lab=trim0}
+C {lab_pin.sym} 20 510 0 1 {name=l63 lab=vctl}
+C {lab_pin.sym} 20 480 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 480 0 0 {name=MG0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 450 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 220 480 0 0 {name=l66 lab=trim0}
+C {lab_pin.sym} 260 510 0 1 {name=l67 lab=g0}
+C {lab_pin.sym} 260 480 0 1 {name=l68 lab=vdd}
 T {The op-amp outside this cell drives vctl so that vrep sits at vswref.} -400 760 0 0 0.25 0.25 {}
-T {CW1 and CW2 are estimated wire loads.} -400 800 0 0 0.25 0.25 {}

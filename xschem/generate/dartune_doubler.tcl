@@ -68,12 +68,5 @@ nmos M5 s1 nt vss 80u 0.75u 16 "about 0.7 mA, 60 um2 for matching"
 nmos M6 s2 nt vss 80u 0.75u 16 "about 0.7 mA"
 rsil RL vdd dbl 0.5e-6 65e-6 "900 ohm, dbl near 0.86 V at tt"
 rsil RL2 vdd dl 2e-6 56e-6 "200 ohm load of the large drains"
-wire CW1 dbl 5f
-wire CW2 gp 3f
-wire CW3 gn 3f
-wire CW4 op 3f
-wire CW5 on 3f
-wire CW6 o1n 2f
-wire CW7 o1p 2f
 
 note "While en is low every coupled gate is held at vdd and the replica path is open, so at enable the coupling capacitors discharge into the replica diodes instead of being charged from the mirror currents."

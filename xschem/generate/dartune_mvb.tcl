@@ -48,10 +48,5 @@ nmos MD1N edb ed vss 0.5u 0.13u 1
 pmos MD2P hold edb vdd 2u 0.13u 1
 nmos MD2N hold edb vss 1u 0.13u 1
 pmos MHOLD sn hold vdd 20u 0.13u 4 "carries tail 2 and keeps MS2 off until the loop has settled"
-wire CW1 sp 5f "estimated wire load"
-wire CW2 sn 5f "estimated wire load"
-wire CW3 dp 5f "estimated wire load"
-wire CW4 dn 5f "estimated wire load"
 
 note "Every load has 31 fingers on each side, so the drain capacitance does not move with the code."
-note "CW1 to CW4 are estimated wire loads."

@@ -17,8 +17,6 @@ nmos MT rs vtail vss 120u 0.6u 12 "one full mvb tail"
 nmos MTX rs vtail vss 20u 0.6u 2 "half of the mvb regeneration tail"
 rppd RF vctl vload 1e-6 8e-6 "vload filter, 2.1k"
 cmim CF vload vdd 18e-6 18e-6 "0.5 pF to vdd"
-wire CW1 vrep 5f "estimated wire load"
-wire CW2 vload 10f "estimated wire load, runs to the mvb"
 pmos ML0 vrep vctl vdd 9.6u 0.13u 16 "half-width copies of the mvb fingers"
 pmos ML3 vrep g3 vdd 4.8u 0.13u 8
 pmos ML2 vrep g2 vdd 2.4u 0.13u 4
@@ -34,4 +32,3 @@ nmos MG0N g0 trim0 vctl 1u 0.13u 1
 pmos MG0P g0 trim0 vdd 1u 0.13u 1
 
 note "The op-amp outside this cell drives vctl so that vrep sits at vswref."
-note "CW1 and CW2 are estimated wire loads."

@@ -1,0 +1,595 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# Rows of devices, bottom first. Each row has a channel above it (MOS drain and
+# source, resistor top, cap plate named first) and one below it (MOS gate, resistor
+# bottom, other plate, ring tie). A net in more than one channel is joined by a
+# Metal5 vertical placed near the middle of its drops, clear of the cap plates.
+
+# device cells
+set cells [dict create]
+proc make {name kind args} {
+    global cells
+    switch $kind {
+        nmos - pmos {
+            lassign $args w l viagate
+            if {$viagate eq ""} {
+                set viagate 100
+            }
+            set spots [device $name sg13_lv_$kind [list w $w l $l nf 1 guard 1 \
+                topc 0 botc 1 set_y_to_guard 0.6 viagate $viagate] {D S G}]
+            dict set spots viagate $viagate
+            dict set spots w $w
+        }
+        rppd - rsil {
+            lassign $args w l
+            set spots [device $name $kind [list w $w l $l bar 0 guard 0] {R1 R2}]
+        }
+        cmim {
+            lassign $args w l
+            set spots [device $name cap_cmim [list w $w l $l] {C1 C2}]
+        }
+    }
+    dict set cells $name [list $kind $spots]
+}
+
+make dbl_n4 nmos 4 0.13
+make dbl_n5l nmos 5 0.75
+make dbl_n4m nmos 4 0.26
+make dbl_n3m nmos 3 0.26
+make dbl_n425 nmos 4.25 0.75
+make dbl_n5 nmos 5 0.13
+make dbl_n33 nmos 3.3 0.13
+make dbl_n2l nmos 2 1
+make dbl_n1 nmos 1 0.13
+# The 0.5 um device has its drain and source pads too close above the gate
+# for a Via1 there, so its gate leaves on Metal1.
+make dbl_n05 nmos 0.5 0.13 0
+make dbl_p1 pmos 1 0.13
+make dbl_p4 pmos 4 0.5
+make dbl_r11 rppd 1 11
+make dbl_r53 rppd 2 5.3
+make dbl_r6 rppd 2 6
+make dbl_r44 rppd 1 4.4
+make dbl_r26 rppd 1 2.6
+make dbl_rl rsil 0.5 65
+make dbl_rl2 rsil 2 56
+make dbl_c14 cmim 14.2 14.2
+make dbl_c18 cmim 18.3 18.3
+
+# a cell turned a quarter counterclockwise, as its own entry
+proc turn {name} {
+    global cells
+    lassign [dict get $cells $name] kind spots
+    set turned {}
+    dict for {key value} $spots {
+        if {$key eq "bbox"} {
+            lassign $value x0 y0 x1 y1
+            dict set turned bbox [list [expr {-$y1}] $x0 [expr {-$y0}] $x1]
+        } else {
+            lassign $value x y
+            dict set turned $key [list [expr {-$y}] $x]
+        }
+    }
+    dict set cells $name/270 [list $kind $turned $name 270]
+}
+turn dbl_rl
+turn dbl_rl2
+
+file delete -force dartune_doubler.mag
+load dartune_doubler -force
+
+# fingers in the order of a pattern, each key standing for a device and its nets
+proc fingers {pattern cell devices} {
+    global count
+    set out {}
+    foreach key [split $pattern ""] {
+        set nets [lassign [dict get $devices $key] device]
+        lappend out [list ${device}_[incr count($device)] $cell {*}$nets]
+    }
+    return $out
+}
+
+# tails M5 and M6
+set tail [fingers [string repeat ABBA 8] dbl_n5l {A {M5 s1 nt vss} B {M6 s2 nt vss}}]
+set row(tail) [list \
+    [list DT1 dbl_n5l vss vss vss] {*}$tail [list DT2 dbl_n5l vss vss vss]]
+
+# Gilbert quad: large M1 (A) and M3 (B), small M4 (C) and M2 (D) in the middle
+set nets {A {M1 dl gp s1} B {M3 dl gn s2} C {M4 dbl gn s1} D {M2 dbl gp s2}}
+set row(quad) [list \
+    [list DQ1 dbl_n4 vss vss vss] \
+    {*}[fingers [string repeat AB 11]CDDC[string repeat BA 11] dbl_n4 $nets] \
+    [list DQ2 dbl_n4 vss vss vss]]
+
+# loads and gate bias of the cell, coupling caps of the second pair, pull-ups
+# of the second pair's gates
+set row(cellpass) [list \
+    [list RPB dbl_r6 op vdd] {gap 2.0} \
+    [list CCP dbl_c18 op gp {tab 6.0}] {gap 2.0} \
+    [list RBP dbl_r44 vg gp] {gap 2.0} \
+    [list MPUJP dbl_p1 jp en vdd] [list MPUJN dbl_p1 jn en vdd] {gap 2.0} \
+    [list RBN dbl_r44 vg gn] {gap 2.0} \
+    [list CCN dbl_c18 on gn {tab -6.0}] {gap 2.0} \
+    [list RPA dbl_r6 on vdd]]
+
+# drain loads of the quad lying across, pull-ups of its gates between them
+set row(loads) [list \
+    [list RL dbl_rl/270 vdd dbl] {gap 2.0} \
+    [list MPUP dbl_p1 gp en vdd] [list MPUN dbl_p1 gn en vdd] {gap 2.0} \
+    [list RL2 dbl_rl2/270 dl vdd]]
+
+# second preamp pair M7 (A) and M8 (B), tail M9 on both sides
+set row(pre2) [list \
+    {*}[fingers [string repeat M 15] dbl_n3m {M {M9 sa ntp vss}}] \
+    [list DP1 dbl_n4 vss vss vss] \
+    {*}[fingers [string repeat ABBA 5] dbl_n4 {A {M7 on jp sa} B {M8 op jn sa}}] \
+    [list DP2 dbl_n4 vss vss vss] \
+    {*}[fingers [string repeat M 14] dbl_n3m {M {M9 sa ntp vss}}]]
+
+# first pair's loads and caps, input caps and their bias, mirrored about the middle
+set row(prepass) [list \
+    [list R10 dbl_r53 o1n vdd] {gap 1.5} \
+    [list R12 dbl_r11 vgp jp] {gap 2.0} \
+    [list C10 dbl_c14 o1n jp {tab 5.0}] {gap 2.0} \
+    [list MPUIP dbl_p1 ip en vdd] {gap 2.0} \
+    [list RIP dbl_r11 ip vgp] {gap 2.0} \
+    [list CIP dbl_c14 sp ip {tab 5.0 flip 1}] {gap 2.0} \
+    [list CIN dbl_c14 sn in {tab -5.0 flip 1}] {gap 2.0} \
+    [list RIN dbl_r11 in vgp] {gap 2.0} \
+    [list MPUIN dbl_p1 in en vdd] {gap 2.0} \
+    [list C11 dbl_c14 o1p jn {tab -5.0}] {gap 2.0} \
+    [list R13 dbl_r11 vgp jn] {gap 1.5} \
+    [list R11 dbl_r53 o1p vdd]]
+
+# first preamp pair M10 (A) and M11 (B), tail M12 on both sides
+set row(pre1) [list \
+    {*}[fingers [string repeat M 8] dbl_n4m {M {M12 s0 ntp vss}}] \
+    [list DR1 dbl_n4 vss vss vss] \
+    {*}[fingers ABBAABBAAB dbl_n4 {A {M10 o1n ip s0} B {M11 o1p in s0}}] \
+    [list DR2 dbl_n4 vss vss vss] \
+    {*}[fingers [string repeat M 7] dbl_n4m {M {M12 s0 ntp vss}}]]
+
+# bias and enable, NMOS
+set row(biasn) [list \
+    [list DB1 dbl_n425 vss vss vss] \
+    {*}[fingers [string repeat T 8] dbl_n425 {T {MT nt nt vss}}] \
+    {*}[fingers [string repeat P 2] dbl_n3m {P {MTP ntp ntp vss}}] \
+    {*}[fingers [string repeat R 6] dbl_n5 {R {MR vg vg sr}}] \
+    {*}[fingers [string repeat Q 2] dbl_n33 {Q {MRP vgp vgp sr}}] \
+    {*}[fingers [string repeat N 4] dbl_n2l {N {MNR pd vt vss}}] \
+    [list MSW dbl_n4 vbias en vt] \
+    [list MOFF dbl_n1 vt enb vss] \
+    [list MI2 dbl_n05 enb en vss] \
+    [list MTOFF dbl_n1 nt enb vss] \
+    [list MTPOFF dbl_n1 ntp enb vss] \
+    [list MSR dbl_n4 rb en vss] \
+    [list DB2 dbl_n4 vss vss vss] {gap 2.0} \
+    [list RS dbl_r26 rb sr]]
+
+# bias mirror and enable, PMOS
+set row(biasp) [list \
+    [list DM1 dbl_p4 vdd vdd vdd] \
+    {*}[fingers CABABCABDEEDBACBABAC dbl_p4 \
+        {A {MP2 vg pd vdd} B {MP3 nt pd vdd} C {MP4 vgp pd vdd} D {MP5 ntp pd vdd} E {MP1 pd pd vdd}}] \
+    [list DM2 dbl_p4 vdd vdd vdd] \
+    [list MPU dbl_p1 pd en vdd] \
+    [list MI1 dbl_p1 enb en vdd]]
+
+set order {tail quad loads cellpass pre2 prepass pre1 biasn biasp}
+
+# horizontal placement
+proc kind {cell} {
+    global cells
+    return [lindex [dict get $cells $cell] 0]
+}
+proc spots {cell} {
+    global cells
+    return [lindex [dict get $cells $cell] 1]
+}
+proc ismos {cell} {
+    expr {[kind $cell] in {nmos pmos}}
+}
+
+foreach r $order {
+    set placed {}
+    set x 0.0
+    set previous ""
+    set gap ""
+    set height 0.0
+    set caps 0
+    foreach item $row($r) {
+        if {[lindex $item 0] eq "gap"} {
+            set gap [lindex $item 1]
+            continue
+        }
+        set cell [lindex $item 1]
+        lassign [dict get [spots $cell] bbox] bx0 by0 bx1 by1
+        if {$previous ne ""} {
+            if {$gap eq ""} {
+                set gap [expr {[ismos $cell] && [kind $cell] eq [kind $previous] ? 0.0 : 2.0}]
+            }
+            set x [expr {$x + $gap}]
+        }
+        lappend placed [list $item [expr {$x - $bx0}]]
+        set x [expr {$x + $bx1 - $bx0}]
+        set height [expr {max($height, $by1 - $by0)}]
+        if {[kind $cell] eq "cmim"} {
+            set caps 1
+        }
+        set previous $cell
+        set gap ""
+    }
+    set shift [expr {round(-$x / 2.0 / 0.005) * 0.005}]
+    set list {}
+    foreach p $placed {
+        lassign $p item ox
+        lappend list [list $item [expr {$ox + $shift}]]
+    }
+    set members($r) $list
+    set rowheight($r) $height
+    set offset($r) [expr {$caps ? 2.4 : 1.0}]
+}
+
+# drops, listed per channel
+proc add {channel net what} {
+    global channels channelnets
+    lappend channels($channel) [list $net $what]
+    if {![info exists channelnets($channel)] || $net ni $channelnets($channel)} {
+        lappend channelnets($channel) $net
+    }
+}
+
+# ring ties, one for each run of abutting MOS of one kind
+foreach r $order {
+    set run {}
+    set members($r) [concat $members($r) {{{END} 0}}]
+    foreach m $members($r) {
+        lassign $m item ox
+        set name [lindex $item 0]
+        set cell [lindex $item 1]
+        if {$name ne "END" && [ismos $cell]} {
+            lassign [dict get [spots $cell] bbox] bx0 by0 bx1 by1
+            if {[llength $run] && [kind $cell] eq [lindex $run 0] \
+                    && abs($ox + $bx0 - [lindex $run 2]) < 0.001} {
+                lset run 2 [expr {$ox + $bx1}]
+                continue
+            }
+        }
+        if {[llength $run]} {
+            lassign $run body x0 x1
+            add $r.d [expr {$body eq "nmos" ? "vss" : "vdd"}] [list tie $x0 $x1]
+            set run {}
+        }
+        if {$name eq "END"} {
+            break
+        }
+        if {[ismos $cell]} {
+            lassign [dict get [spots $cell] bbox] bx0 by0 bx1 by1
+            set run [list [kind $cell] [expr {$ox + $bx0}] [expr {$ox + $bx1}]]
+        }
+    }
+    set members($r) [lrange $members($r) 0 end-1]
+}
+
+# terminals
+foreach r $order {
+    foreach m $members($r) {
+        lassign $m item ox
+        lassign $item name cell
+        set nets [lrange $item 2 end]
+        switch [kind $cell] {
+            nmos - pmos {
+                lassign $nets d g s
+                add $r.u $d [list pin $cell D $ox]
+                add $r.u $s [list pin $cell S $ox]
+                add $r.d $g [list pin $cell G $ox]
+            }
+            rppd - rsil {
+                lassign $nets top bottom
+                add $r.u $top [list pin $cell R1 $ox]
+                add $r.d $bottom [list pin $cell R2 $ox]
+            }
+            cmim {
+                lassign $nets top bottom options
+                set flip [expr {[dict exists $options flip] ? [dict get $options flip] : 0}]
+                set tab [dict get $options tab]
+                if {$flip} {
+                    add $r.u $bottom [list plate $cell $ox $tab up]
+                    add $r.d $top [list topplate $cell $ox down]
+                } else {
+                    add $r.u $top [list topplate $cell $ox up]
+                    add $r.d $bottom [list plate $cell $ox $tab down]
+                }
+            }
+        }
+    }
+}
+
+# Bus order away from each row. Each net of a pair gets like neighbours where the
+# channel allows, and the pairs with no order here sit on neighbouring buses.
+array set busorder {
+    tail.u {s1 s2 vss}
+    quad.d {gp gn vss}
+    quad.u {vss s1 dl s2 dbl}
+    loads.u {dl vdd gp gn}
+    cellpass.d {vdd gp gn en}
+    cellpass.u {vdd op on vg jp jn}
+    pre2.d {jp jn vss ntp}
+    pre2.u {on op sa vss}
+    pre1.d {ip in vss ntp}
+    pre1.u {o1n o1p s0 vss}
+}
+set pairs {gp gn s1 s2 op on jp jn ip in o1n o1p}
+foreach channel [array names channelnets] {
+    if {[info exists busorder($channel)]} {
+        set sorted [lmap net $busorder($channel) {expr {$net in $channelnets($channel) ? $net : [continue]}}]
+        foreach net $channelnets($channel) {
+            if {$net ni $sorted} {
+                lappend sorted $net
+            }
+        }
+        set channelnets($channel) $sorted
+        continue
+    }
+    foreach {p n} $pairs {
+        set list $channelnets($channel)
+        set a [lsearch $list $p]
+        set b [lsearch $list $n]
+        if {$a < 0 || $b < 0 || abs($a - $b) == 1} {
+            continue
+        }
+        set list [lreplace $list $b $b]
+        set a [lsearch $list $p]
+        set channelnets($channel) [linsert $list [expr {$a + 1}] $n]
+    }
+}
+
+# Vertical placement. The signal rows' buses are spaced at 1.5 um, since their
+# wiring capacitance at 0.6 um cost much of the doubled output.
+foreach r $order {
+    set pitch($r) [expr {$r in {biasn biasp} ? 0.6 : 1.5}]
+}
+set ybot 0.0
+set last ""
+foreach r $order {
+    set nd [llength $channelnets($r.d)]
+    if {$last ne ""} {
+        set ybot [expr {$top + 1.2 + $offset($r) + $pitch($r) * ($nd - 1)}]
+    }
+    set rowbottom($r) $ybot
+    set rowtop($r) [expr {$ybot + $rowheight($r)}]
+    set k 0
+    foreach net $channelnets($r.d) {
+        set busy($r.d,$net) [expr {$ybot - $offset($r) - $pitch($r) * $k}]
+        incr k
+    }
+    set k 0
+    foreach net $channelnets($r.u) {
+        set busy($r.u,$net) [expr {$rowtop($r) + $offset($r) + $pitch($r) * $k}]
+        incr k
+    }
+    set top [expr {$rowtop($r) + $offset($r) + $pitch($r) * ([llength $channelnets($r.u)] - 1)}]
+    set last $r
+}
+
+# Metal5 shapes that a join must keep clear of
+set obstacles {}
+proc obstacle {x0 y0 x1 y1} {
+    global obstacles
+    lappend obstacles [list $x0 $y0 $x1 $y1]
+}
+
+# cells
+foreach r $order {
+    foreach m $members($r) {
+        lassign $m item ox
+        lassign $item name cell
+        lassign [dict get [spots $cell] bbox] bx0 by0 bx1 by1
+        set oy [expr {$rowbottom($r) - $by0}]
+        if {[llength [dict get $cells $cell]] > 2} {
+            lassign [dict get $cells $cell] kind turned base orientation
+            box [um $ox] [um $oy] [um $ox] [um $oy]
+            getcell $base $orientation child 0 0 parent [um $ox] [um $oy]
+            identify $name
+        } else {
+            place $name $cell $ox $oy
+        }
+        if {[kind $cell] eq "rppd"} {
+            extblock [spots $cell] $ox $oy
+        }
+        if {[kind $cell] eq "cmim"} {
+            obstacle [expr {$ox + $bx0}] [expr {$oy + $by0}] [expr {$ox + $bx1}] [expr {$oy + $by1}]
+        }
+    }
+}
+
+# drops
+foreach r $order {
+    foreach side {d u} {
+        set channel $r.$side
+        foreach drop $channels($channel) {
+            lassign $drop net what
+            set ybus $busy($channel,$net)
+            set type [lindex $what 0]
+            switch $type {
+                pin {
+                    lassign $what type cell pin ox
+                    lassign [dict get [spots $cell] bbox] bx0 by0
+                    set oy [expr {$rowbottom($r) - $by0}]
+                    lassign [terminal [spots $cell] $pin $ox $oy] x y
+                    switch -glob [kind $cell],$pin {
+                        *,G {
+                            if {[dict get [spots $cell] viagate]} {
+                                rect m2 [expr {$x - 0.1}] [expr {$y - 0.9}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+                                set y [expr {$y - 0.6}]
+                            } else {
+                                set y [expr {$y - 0.34}]
+                                rect m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.34}]
+                                via $x $y m1 m2
+                                rect m2 [expr {$x - 0.13}] [expr {$y - 0.66}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+                            }
+                        }
+                        *,D - *,S {
+                            # via at the top of the strip, so the drops run short
+                            set y [expr {$y + max(0.0, [dict get [spots $cell] w] / 2.0 - 0.18)}]
+                            rect m2 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.5}]
+                        }
+                        rsil,* {
+                            rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                        }
+                    }
+                    drop $x $y $ybus
+                    lappend xs($channel,$net) $x
+                }
+                tie {
+                    lassign $what type x0 x1
+                    set xt [expr {$x0 - 0.5}]
+                    set yt [expr {$rowbottom($r) + 0.46}]
+                    rect m1 [expr {$xt - 0.2}] [expr {$yt - 0.08}] [expr {$x1 - 0.38}] [expr {$yt + 0.08}]
+                    via $xt $yt m1 m3 0.13 0.2
+                    rect m3 [expr {$xt - 0.1}] [expr {$ybus - 0.15}] [expr {$xt + 0.1}] $yt
+                    via $xt $ybus m3 m4
+                    lappend xs($channel,$net) $xt
+                }
+                plate {
+                    lassign $what type cell ox tab direction
+                    set xt [expr {$ox + $tab}]
+                    if {$direction eq "up"} {
+                        set y0 [expr {$rowtop($r) - 0.3}]
+                        set y1 [expr {$ybus + 0.15}]
+                    } else {
+                        set y0 [expr {$ybus - 0.15}]
+                        set y1 [expr {$rowbottom($r) + 0.3}]
+                    }
+                    rect m5 [expr {$xt - 0.3}] $y0 [expr {$xt + 0.3}] $y1
+                    obstacle [expr {$xt - 0.3}] $y0 [expr {$xt + 0.3}] $y1
+                    via $xt $ybus m4 m5
+                    lappend xs($channel,$net) $xt
+                }
+                topplate {
+                    lassign $what type cell ox direction
+                    lassign [dict get [spots $cell] bbox] bx0 by0
+                    set oy [expr {$rowbottom($r) - $by0}]
+                    if {$direction eq "up"} {
+                        set yv [expr {$rowtop($r) + 1.0}]
+                        rect metal6 [expr {$ox - 0.9}] $oy [expr {$ox + 0.9}] [expr {$yv + 0.9}]
+                    } else {
+                        set yv [expr {$rowbottom($r) - 1.0}]
+                        rect metal6 [expr {$ox - 0.9}] [expr {$yv - 0.9}] [expr {$ox + 0.9}] $oy
+                    }
+                    rect via5 [expr {$ox - 0.31}] [expr {$yv - 0.31}] [expr {$ox + 0.31}] [expr {$yv + 0.31}]
+                    rect m5 [expr {$ox - 0.6}] [expr {$yv - 0.6}] [expr {$ox + 0.6}] [expr {$yv + 0.6}]
+                    set y0 [expr {min($yv, $ybus) - 0.15}]
+                    set y1 [expr {max($yv, $ybus) + 0.15}]
+                    rect m5 [expr {$ox - 0.2}] $y0 [expr {$ox + 0.2}] $y1
+                    obstacle [expr {$ox - 0.6}] [expr {min($yv - 0.6, $y0)}] [expr {$ox + 0.6}] [expr {max($yv + 0.6, $y1)}]
+                    via $ox $ybus m4 m5
+                    lappend xs($channel,$net) $ox
+                }
+            }
+        }
+    }
+}
+
+# joins between channels, the sensitive nets first
+set allnets {}
+foreach r $order {
+    foreach side {d u} {
+        foreach net $channelnets($r.$side) {
+            lappend where($net) $r.$side
+            if {$net ni $allnets} {
+                lappend allnets $net
+            }
+        }
+    }
+}
+set first {dbl dl gp gn s1 s2 op on jp jn ip in o1p o1n sa s0}
+set joins [concat $first [lmap net $allnets {expr {$net in $first ? [continue] : $net}}]]
+
+proc clear {x y0 y1} {
+    global obstacles
+    foreach o $obstacles {
+        lassign $o ox0 oy0 ox1 oy1
+        if {$x + 0.15 + 0.7 > $ox0 && $x - 0.15 - 0.7 < $ox1 && $y1 + 0.7 > $oy0 && $y0 - 0.7 < $oy1} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc span {net} {
+    global where xs busy
+    set all {}
+    set ys {}
+    foreach channel $where($net) {
+        lappend all {*}$xs($channel,$net)
+        lappend ys $busy($channel,$net)
+    }
+    set all [lsort -real $all]
+    return [list [lindex $all [expr {[llength $all] / 2}]] \
+        [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]]
+}
+
+proc joinnet {net xj} {
+    global where busy xs
+    lassign [span $net] centre y0 y1
+    rect m5 [expr {$xj - 0.15}] $y0 [expr {$xj + 0.15}] $y1
+    obstacle [expr {$xj - 0.15}] $y0 [expr {$xj + 0.15}] $y1
+    foreach channel $where($net) {
+        via $xj $busy($channel,$net) m4 m5
+        lappend xs($channel,$net) $xj
+    }
+    puts "join $net at $xj, [format %.1f [expr {$y1 - $y0}]] um"
+}
+
+# The two nets of a pair get mirrored joins, since the rows are mirrored about x = 0.
+foreach net $joins {
+    if {![info exists where($net)] || [llength $where($net)] < 2} {
+        continue
+    }
+    if {$net in $pairs && [lsearch $pairs $net] % 2 == 1} {
+        continue
+    }
+    lassign [span $net] centre y0 y1
+    set other ""
+    if {$net in $pairs} {
+        set other [lindex $pairs [expr {[lsearch $pairs $net] + 1}]]
+        lassign [span $other] centre1 z0 z1
+    }
+    for {set k 0} {$k < 4000} {incr k} {
+        set step [expr {($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.1}]
+        set xj [expr {round(($centre + $step) / 0.005) * 0.005}]
+        if {![clear $xj $y0 $y1]} {
+            continue
+        }
+        if {$other eq ""} {
+            break
+        }
+        if {abs($xj) > 0.6 && [clear [expr {-$xj}] $z0 $z1]} {
+            break
+        }
+    }
+    joinnet $net $xj
+    if {$other ne ""} {
+        joinnet $other [expr {-$xj}]
+    }
+}
+
+# buses and ports
+set ports {vdd vss vbias en sp sn dbl}
+foreach r $order {
+    foreach side {d u} {
+        set channel $r.$side
+        foreach net $channelnets($channel) {
+            set low [tcl::mathfunc::min {*}$xs($channel,$net)]
+            bus $busy($channel,$net) $low [tcl::mathfunc::max {*}$xs($channel,$net)]
+            if {$net in $ports} {
+                pin $net $low $busy($channel,$net)
+                set ports [lsearch -all -inline -not -exact $ports $net]
+            }
+        }
+    }
+}
+
+finish dartune_doubler
+quit -noprompt
