@@ -6,7 +6,9 @@ reviews worked concrete cases by hand (headroom, range, stability and start-up a
 the worst corner, the logic's sequences, the CPU time of the longest run) and
 reported only faults with a failing case. The table keeps each finding, the fix
 that the design carries and the test or run that covers it. A second reading
-added S1 and S2, which were then checked by simulation.
+added S1 and S2, which were then checked by simulation. The first cut was then
+reviewed at the corners (F1 to F8), and the architecture that those findings
+call for was reviewed again before it was simulated (V1 to V7), both below.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +135,164 @@ added S1 and S2, which were then checked by simulation.
        pre-stage and output stage carry more current. harm at tt gives
        120 mV at 5.0 GHz into 50 ohm at 22.0 mW.
      - harm.amp_min_mv and harm.power_5g0_mw; the doubler bench.
+
+Review of the first cut
+-----------------------
+
+The first cut met the main row at tt. It was then rerun block by block at ss_cold and ff_hot
+and its waveforms were measured again by an independent spectrum fit. F1 is the root of F2,
+F4 and F5. The state column says what the design now does and what is still open; the open
+items are also rows of signoff/pending, and doc/failures.md keeps the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - id
+     - failing case
+     - severity
+     - fix and state
+     - covered by
+   * - F1
+     - The multivibrator is a marginal near-sinusoidal oscillator. At balance the net
+       drain conductance is -0.94 mS at tt and +0.47 mS at ff_hot, so it dies at
+       ff_hot at every code, stops for about 20 ns after a fast vtune step at tt, and
+       its swing is not the replica's V_sw.
+     - serious
+     - Open. One attempt (series rppd in the load units, narrower switches, a larger
+       timing capacitor) reached a margin of 1.07 to 1.35 against the 1.5 aimed for,
+       and lost the steady tone at ss_cold, so it did not go into the design. The
+       drawn multivibrator carries about 190 fF of wiring on each drain, and with
+       it the core does not oscillate even at tt (core_osc in signoff/core.toml).
+       The next step is a higher load resistance with a swing clamp held by a
+       replica of the clamp (V1), sized for the drawn drain capacitance.
+     - loop or startup printing the loop-gain margin at both ends of code and vtune
+       at every corner (not built yet); startup; chain at every corner
+   * - F2
+     - The tail current spreads 2.7 times from ss to ff against a trim span of 1.94,
+       so calibration cannot reach 4.0 GHz at ss_cold, and the trim legs keep only
+       0.13 V there.
+     - serious
+     - Open. A common-gate tuning input with its mid-point from an I_B R drop
+       removed the V_GS from the tuning current in the F1 attempt, but the follower
+       still lifts xt to about 0.93 V at ss_cold.
+     - chain at every corner; a code sweep at vtune 0.6 V (not built yet)
+   * - F3
+     - The self-biased inverter chain of the prescaler cannot work at 1.08 V and
+       -20 C, and its dividers fail at 6 GHz there.
+     - serious
+     - Open. A CML front end with common-source gain stages divided only up to
+       4.0 GHz at tt and not at ss_cold, and a 70 mV hold-off offset that stops the
+       dividers with a still input also swallows a 50 mV input. The first cut stays
+       in the design.
+     - the prescaler bench at every corner up to that corner's top frequency
+   * - F4
+     - 36 mV at ss_cold, and 19.2 mA at tt. The buffer's (VDD - V_GS)/R bias drops
+       its gain from 1.40 to 0.87 at ss_cold.
+     - serious
+     - The doubler and buffer take their bias from constant-gm references, and a
+       second preamp stage lifts the cell drive. With a 180 mV plate triangle the
+       doubler bench gives at least 92 mV into 50 ohm at 5.0 GHz at every corner.
+       Doubler and buffer draw 12.7 mA at tt, more than the 8.5 mA aimed for.
+     - harm.amp_min_mv at every corner; harm.power_5g0_mw at tt; the doubler bench
+       prints each block's current
+   * - F5
+     - About 11 dB more suppression is needed under mismatch: the 1st harmonic over
+       the 2nd goes as 2.6 V_os/A.
+     - serious
+     - Open. The larger drive did not improve the worst of ten samples at 5.0 GHz
+       (17.2 dB). Growing the small devices in L breaks the width ratio of 11. The
+       preamp's own offsets, which turn into even-order drive distortion, are the
+       next suspect.
+     - harm_3g1_mismatch and harm_5g0_mismatch (10 samples); make mismatch100
+   * - F6
+     - Figures were measured where their names did not say: harm's "5.0 GHz"
+       plateau ran at 4.54 GHz at ss_cold, startup read a dying ring, and the chain's
+       low window read a restart burst.
+     - serious
+     - harm refines each tuning input by a secant run and refuses a plateau that is
+       not within 1% of 3.1, 4.0 or 5.0 GHz. The chain refuses a window whose 2nd
+       harmonic is under 40 mV. The frequency measure refuses irregular crossings,
+       unsteady swings and values that are not finite, each with a test.
+     - harm, chain and startup at every corner; tests/measure.test
+   * - F7
+     - Start-up was shown only at code 0 and vtune 0.2 V, and the doubler's gate bias
+       took 22.8 ns to settle.
+     - minor
+     - Partly fixed. The doubler holds its coupled gates at vdd while off, which
+       brings the gate bias to 17.9 to 20.4 ns. Start-up at code 15 and vtune 1.0 V
+       is not yet in the startup bench.
+     - startup at every corner; the doubler bench's settling figure
+   * - F8
+     - The doubler preamp tail had 8 mV of V_DS - V_DSsat at ss_cold, the cell tails
+       36 mV.
+     - minor
+     - Fixed in the doubler: 53.5 mV for the first preamp tail, 59.8 mV for the
+       cell tails at ss_cold (doubler bench). The multivibrator tails are printed by
+       startup.
+     - the doubler bench and startup at ss_cold
+
+Review of the revised architecture
+----------------------------------
+
+The changes that F1 to F8 called for (a load that separates loop gain from swing, the tail
+current and swing from one reference, a CML front end in the prescaler, constant-gm bias in the
+doubler and buffer) were read as a plan before any of them was simulated. The review worked
+cases at the worst corner with the kit's figures for the passives and the bias reference, and
+kept only faults with a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A relaxation multivibrator with a loop gain A of 4 or more at f_c of 1.55 to
+       3.4 GHz needs switches with f_T near ten times f_c. With the switch sizes
+       that the drain capacitance allows, A of 4 cannot be reached at ff_hot.
+     - serious
+     - Taken into F1: the aim is a small-signal margin of 1.5 over the gain needed, with the plate drive held at 180 to 320 mV, not a relaxation swing. Not met yet.
+     - as F1
+   * - V2
+     - A series rppd in each load finger linearizes the load, but if it takes more
+       than about 0.7 of the swing at the largest unit current the PMOS leaves
+       triode and the load no longer follows the code.
+     - minor
+     - Checked in the F1 attempt, whose series rppd took about half of the swing at the largest unit current.
+     - the loop bench's vload and replica load figures
+   * - V3
+     - A tuning mid-point taken as vdd/2 against a tuning scale from I_B R, which
+       spreads 0.742 to 1.435 over the crossings, moves the calibration point off
+       vtune 0.6 V and shrinks the band at the crossings.
+     - serious
+     - The F1 attempt took the mid-point and the tuning scale from the same I_B R. Not in the design yet.
+     - make crossings, recorded in README.md
+   * - V4
+     - The doubler's preamp needs about 3 mA for its gain at 2.5 GHz with the cell
+       gates as its load, unless the small devices grow in L rather than W.
+     - minor
+     - The doubler has two preamp stages of 1.04 and 1.5 mA. Growing the small devices in L was tried and breaks the width ratio.
+     - the doubler bench
+   * - V5
+     - The highest output that calibration can visit is about 5.5 GHz at ss_cold,
+       6.3 GHz at tt and 7.0 GHz at ff_hot, and up to 7.2 GHz at the low-supply hot
+       crossings, above the 6.2 GHz that the first cut's dividers were sized for.
+     - serious
+     - Taken into F3 as the frequencies that the prescaler must divide at each corner. Not met yet.
+     - the prescaler bench at every corner
+   * - V6
+     - The ratio of rsil to rppd spreads from -12% to +20% over the corners, so a
+       gain set by an rsil load on a bias referenced to rppd moves by up to 1.6 dB.
+     - minor
+     - The doubler's preamp loads are rppd. The cell loads stay rsil, as the specification asks, and the buffer's reference uses an rsil resistor so that its gain tracks its rsil load.
+     - harm.amp_min_mv at every corner
+   * - V7
+     - Tails near 1.5 mA in the multivibrator bring the whole IP near 20 mW at tt
+       before margin, against the 24 mW limit.
+     - minor
+     - The multivibrator keeps its first-cut tails, and power is held to the limit by the doubler and buffer currents.
+     - harm.power_5g0_mw at tt, and each block's current printed by harm

@@ -61,12 +61,12 @@ Two commands do everything on a fresh machine, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make chain` | builds the leaf netlists and the logic's d_cosim library, then runs the whole IP with its calibration logic at typical and prints the calibrated band (`cover_pct`, `f_low_ghz`, `f_high_ghz`, `cal_err_pct`) |
-| `make test` | builds everything, runs the measure and logic tests, then `signoff run signoff/dartune.toml` whole, prints the open items of signoff/pending, and ends with `N passed, N failed` |
+| `make chain` | builds the leaf netlists, the core layouts and the logic's d_cosim library, then runs the whole IP with its calibration logic at typical and prints the calibrated band (`cover_pct`, `f_low_ghz`, `f_high_ghz`, `cal_err_pct`) |
+| `make test` | builds everything, runs the measure, rule-check and logic tests, the project's own LU.b and wide-line spacing check on each drawn cell, then `signoff run` whole on signoff/dartune.toml and signoff/core.toml, prints the open items of signoff/pending, and ends with `N passed, N failed` |
 
-CI (`.ci/run`) runs `make clean` and `make test`.
+CI (`.ci/run`) runs `make clean` and `make test`. Longer runs are make targets outside CI: `make crossings` (each block's shortest bench at the specification's crossings), `make mismatch100` (100 fixed-seed samples of harm at typical, with the worst figure and yield of the two harmonic rows) and `make records` (the doubler and prescaler block benches at typical). `make layout` draws the three core cells into build/layout/, and `tclsh tools/layout/png.tcl build/layout/CELL.gds CELL doc/CELL.png` plots one.
 
-The project needs these tools on the PATH: `signoff` (the sign-off command; only a last line of `SIGNOFF PASS` means signed off, while `SIGNOFF OPEN` means that everything still failing is listed in signoff/pending), ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus Verilog, tclsh 8.6 and GNU make, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+The project needs these tools on the PATH: `signoff` (the sign-off command; only a last line of `SIGNOFF PASS` means signed off, while `SIGNOFF OPEN` means that everything still failing is listed in signoff/pending), ngspice 45 with XSPICE and d_cosim, xschem, Magic, netgen and KLayout (which `signoff` drives for DRC, LVS and extraction), Verilator, Icarus Verilog, tclsh 8.6 and GNU make, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 ## Layout of the project
 
@@ -74,9 +74,10 @@ The project needs these tools on the PATH: `signoff` (the sign-off command; only
 |---|---|
 | xschem/ | leaf schematics and symbols; generate/ holds their device lists and leaf.tcl, which types them out (`make schematics`) |
 | spice/ | the core and top levels, written by hand, and the logic's d_cosim wrapper |
+| layout/ | Magic Tcl scripts of the drawn core cells and the drawing primitives that they share |
 | rtl/ | calibration logic and its cosim shell |
-| benches/ | ngspice decks |
-| tools/ | the Tcl measures (frequency, harmonics, band, calibration error) and the benches' post scripts |
-| tests/ | tests of the measures and of the logic; tests/cases/ holds the synthetic tones and their generator |
-| signoff/ | the configuration, the locked limits and the list of open items |
-| doc/ | design review, failure notes |
+| benches/ | ngspice decks, and the configuration of the crossings runs |
+| tools/ | the Tcl measures (frequency, harmonics, band, calibration error, yield), the benches' post scripts, the GDS reader and the own rule checks, the layout marker step and plot |
+| tests/ | tests of the measures, the rule checks and the logic; tests/cases/ holds the synthetic tones, the drawn rule cases' generator and their inputs; tests/faults/ the planted faults |
+| signoff/ | the configurations (dartune.toml for the rows, core.toml for the drawn cells), the locked limits and the list of open items |
+| doc/ | design review, failure notes, plots of the drawn cells |

@@ -217,6 +217,43 @@ The conflict is between the offset and the signal. The dividers run free unless 
 
 This attempt did not go into the design, which keeps the first cut's inverter chain until a front end divides at every corner.
 
+### CML limiter at the corners, second attempt (F3)
+
+The second attempt spent current for bandwidth, since the prescaler runs only during calibration: 11 DC-coupled CML stages (4 um pairs, 312 uA tails, 2 kohm narrow rppd loads), an offset stage with unequal loads (1.2 kohm and 400 ohm) that holds its output about 0.25 V to one side with the input still, a clock driver, the first attempt's dividers on a bias line of their own, and a stronger CML to CMOS converter. With 50 mV peak from 1.5 kohm (prescaler bench, schematic, in a separate copy of the project) every clk_div period was right up to 8.0 GHz at tt and ff_hot and up to 5.0 GHz at ss_cold, where 6.0 and 6.05 GHz gave 5 wrong periods because the dividers started 13 ns after pre_en. With the input still the limiter oscillated by itself through the shared tail bias (8 clk_div edges at tt, 5 at ff_hot), it drew 7.3 mA at tt, and it has no offset cancellation, so a few millivolts of input offset may saturate it under mismatch (not simulated).
+
+Moving the dividers to their own bias line took the still edges at ff_hot from 39 to 5. Shortening the tails to 0.3 um for a faster bias cost tail current at ss_cold, where 6.05 GHz stopped dividing, and wider tails won it back. A converter of 104 uA held its output at 0.75 V at ss_cold, and 208 uA with 6 um mirrors fixed it. A wire load on one gate of the first DC-coupled pair and not on its partner unbalanced the limiter while vref settled.
+
+A whole-chain run at ss_cold with this prescaler ended with 35.4 mV of 2nd harmonic in the calibration window (chain, schematic with the extracted doubler), so the chain fails there on the oscillator's amplitude before the prescaler is tested. It did not go into the design either, and the still-input oscillation and the late start at ss_cold are its next fixes.
+
+## Layout failures
+
+The three core cells are drawn by layout/*.tcl on the kit's Magic device generators, one single-finger device per schematic finger, each with its own guard ring, in rows with a bus channel above and below. The notes below are the kit rules that the first drafts broke, and what extraction showed.
+
+### Rule slips in the drafts
+
+- The gate's Metal2 patch of layout/common.tcl sat 0.15 um diagonally from the drain and source Metal2 of a 4u/0.5u PMOS (M2.b). The doubler draws that patch 0.2 um wide and downward, with its Via2 0.6 um below the gate.
+- On 0.5 um NMOS the generator puts the gate's Via1 and Metal2 pad 0.105 to 0.15 um from the drain and source pads, and those pads are under the Metal2 minimum area (M2.b, M2.d). Those cells are drawn with viagate 0 and take the gate out on Metal1 away from the channel. Drawing every cell that way widened the drain and source Metal1 near the gate contact and broke M1.e, so it is used only there.
+- The rsil terminal pads, the 0.6 um replica load fingers' strips and the end pads of a 0.5 um rppd turned on its side were under the Metal2 minimum area (M2.d), so each gets a Metal2 patch.
+- Metal5 joins 0.47 um from a MIM bottom plate broke M5.f, which asks 0.6 um beside wide Metal5. The joins keep 0.7 um.
+- The gate's Metal1, Via1 and Via2 stack broke the via end-cap rules (V1.c1, M2.c1, V2.c1) until its Metal1 and Metal2 ran 0.15 um past the via.
+- Magic leaves EXTBlock out of its GDS over rppd, so LVS saw no resistor. The layout scripts list a marker over each rppd and tools/layout/markers.tcl adds it to the GDS.
+- A Metal1 tab that stopped short of a guard ring left the NMOS bodies on an untied substrate net in LVS, and a floating tab gave Magic an infinite capacitance on which ext2spice never returned. The tabs now reach into the ring.
+
+### Wiring that the estimates missed
+
+The schematics carried 2 to 5 fF of estimated wiring on each sensitive net. Extraction gives far more.
+
+| cell | net | extracted wiring |
+|---|---|---|
+| dartune_mvb | dp, dn | 191.8, 190.0 fF |
+| dartune_mvb | sp, sn | 149.6, 162.8 fF |
+| dartune_replica | vrep | 67.7 fF |
+| dartune_doubler | gp, gn | 36.8, 39.9 fF |
+| dartune_doubler | op, on | 43.0, 39.9 fF |
+| dartune_doubler | dbl | 14.7 fF |
+
+With that wiring the multivibrator does not oscillate at tt (core_osc, plate drive 0.005 mV), which is F1 again with a larger drain capacitance. The extracted doubler gives about half of the schematic's 2f at 3.1 GHz and 40 % at 5.0 GHz (doubler bench at tt: 137.7 against 207.6 mV and 51.8 against 123.8 mV into 50 ohm). Removing only the capacitance on the preamp and cell gate nets restored 107 of 116 mV at dbl, so the loss is in those nets and not in the single-finger devices. A bus pitch of 1.5 um in the signal rows recovered part of it for 23 % more area. About 44 fF of each mvb drain is the switches' own drain and source metal, which a layout of multi-finger devices with shared diffusion would cut. The first doubler draft had 17 fF between o1n and o1p from the bus order, which gave 34 dB of suppression at dbl, and mirrored rows with the two nets of a pair on neighbouring buses fixed it. In the mvb a grounded shield bus with a free track on each side of dp and dn balances the drains within 2 fF.
+
 ## Integration
 
 ### A stopped output read as a frequency
