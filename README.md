@@ -14,46 +14,68 @@ dartune is an inductorless VCO hard macro for the transmitter of an FM-UWB radio
 
 ## Results
 
-Every figure below comes from the schematics (leaf netlists with the kit's junction areas and estimated wire loads). No block is drawn yet, so nothing is extracted. The figures are those of `signoff run signoff/dartune.toml --only spec` in the work tree (build/signoff/dartune/report.json and the run logs under build/signoff/dartune/spec/), which simulated the same netlists that CI builds. signoff/pending lists every row that is not yet met, with its reason.
+Every figure below comes from a whole `.ci/run` on a clean clone of commit ac59fa1 with an empty HOME, unless it says otherwise. In that run every row of signoff/dartune.toml simulates the schematics, except the doubler, whose extracted layout is simulated. The run was still going when this was written: chain at tt, harm at ff_hot and pn at ff_hot, the planted-fault runs and the core configuration had not finished, so their cells say so. Its tests had ended 74 passed, 0 failed (measures 40, rule checks 22, logic 12). signoff/pending lists every row that is not met, with its reason.
 
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| main_typ, calibrated band (chain.cover_pct) | at least 100% | 100% | | | met |
-| main_corners | at least 100% | 100% | no output | no output | pending |
-| tuning_low (chain.f_low_ghz) | at most 3.1 GHz | 2.34 GHz | no output | no output | pending |
-| tuning_high (chain.f_high_ghz) | at least 5.0 GHz | 5.70 GHz | no output | no output | pending |
-| calibration, 400 ns after reset (chain.cal_err_pct) | at most 6% | 2.5% (code 8, 4.10 GHz) | no output | no output | pending |
-| harmonics_3g1 (harm.sup_3g1_db) | at least 25 dB | 46.6 dB | 46.4 dB | no oscillation | pending |
-| harmonics_5g0 (harm.sup_5g0_db) | at least 25 dB | 44.6 dB | 46.5 dB | no oscillation | pending |
-| harmonics_3g1_mismatch, 10 samples at tt | at least 25 dB | worst 20.3 dB, 4 of 10 under | | | pending |
-| harmonics_5g0_mismatch, 10 samples at tt | at least 25 dB | worst 17.2 dB, 5 of 10 under | | | pending |
-| amplitude (harm.amp_min_mv) | at least 80 mV | 137 mV | 36 mV | no oscillation | pending |
-| stability (loop.pm_deg) | at least 55 deg | 69.8 deg | 60.6 deg | 78.2 deg | met |
-| startup (startup.startup_ns) | at most 30 ns | 25.7 ns | not steady | side check fails | pending |
-| power at 5.0 GHz (harm.power_5g0_mw) | at most 24 mW | 23.5 mW | | | met |
-| model_agreement | at most 3% | not built | | | pending |
-| logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | not built | | | pending |
-| phase_noise, stretch (pn.pn_1m_dbc, an estimate) | at most -75 dBc/Hz | -58.9 dBc/Hz | -60.4 dBc/Hz | -56.6 dBc/Hz | printed only |
+| row | limit | tt | ss_cold | ff_hot | view | state |
+|---|---|---|---|---|---|---|
+| main_typ, calibrated band (chain.cover_pct) | at least 100% | not finished | | | schematic, extracted doubler | open in this run |
+| main_corners | at least 100% | not finished | no output (35.9 mV in the calibration window) | no output (3.4 uV) | same | pending |
+| tuning_low, tuning_high, calibration (chain) | 3.1 GHz, 5.0 GHz, 6% | not finished | no output | no output | same | pending |
+| harmonics_3g1 (harm.sup_3g1_db) | at least 25 dB | 38.5 dB | refused, unsteady swing | not finished | same | pending |
+| harmonics_5g0 (harm.sup_5g0_db) | at least 25 dB | 33.6 dB | refused, unsteady swing | not finished | same | pending |
+| harmonics_3g1_mismatch, 10 samples at tt | at least 25 dB | 33.9, 31.8 and 29.1 dB in samples 1, 2 and 7; samples 3 to 6 and 8 to 10 refused as unsteady | | | same | pending |
+| harmonics_5g0_mismatch, 10 samples at tt | at least 25 dB | 30.5, 29.5 and 24.5 dB in samples 1, 2 and 7; the rest as above | | | same | pending |
+| amplitude (harm.amp_min_mv) | at least 80 mV | 47.4 mV | refused, unsteady swing | not finished | same | pending |
+| stability (loop.pm_deg) | at least 55 deg | 70.2 deg | 61.2 deg | 78.7 deg | schematic | met |
+| startup (startup.startup_ns) | at most 30 ns | 26.9 ns | no steady start (999) | 18.5 ns | schematic, extracted doubler | pending |
+| power at 5.0 GHz (harm.power_5g0_mw) | at most 24 mW | 22.1 mW | | | schematic, extracted doubler | met |
+| model_agreement, logic rows | | not built | | | | pending |
+| phase_noise, stretch (pn.pn_1m_dbc, an estimate) | at most -75 dBc/Hz | -58.5 dBc/Hz (code 7, 3.98 GHz) | -58.8 dBc/Hz (code 15, 3.51 GHz) | not finished | schematic | printed only |
 
-In that run the loop bench at ss_cold and ff_hot stopped on its R1 side measure, which needs the core oscillating by 26 ns, so the loop row's corner figures above are the phase margins that its log printed; the bench now lets that side measure fail (may_fail), and the figure is judged at every corner.
+The extracted doubler costs about half of the output (harm at tt gave 89 mV with the doubler's schematic in the work tree, and 47 mV extracted), so amplitude is no longer met at tt. The harm plateaus ran within 1% of their names (3.108, 4.013 and 5.010 GHz at tt). The steadiness check of the frequency measure compares single output cycles and so refuses outputs whose 1st harmonic makes alternate cycles unequal; that is listed in signoff/pending (steady_swing).
 
-At tt the calibration keeps code 8, and the band then spans 2.34 to 5.70 GHz across the tuning input. The harm bench picked code 7 for its own plateaus (3.10, 4.02 and 5.06 GHz).
+In the same run the loop bench printed R1 ratios of 0.48, 0.53 and 0.51 at tt (S1), startup printed a step error of 0.72% at tt and 0.68% at ss_cold (R9) and a lowest tail V_DS - V_DSsat of 0.21 V at tt and 0.25 V at ss_cold (R2), and f_c at code 8 and 0.6 V of 2.08 GHz at tt.
 
-### Block benches at tt
+### Block benches
 
-These runs print figures that no row holds. They were run with `signoff sim` at tt, from the schematic.
+The doubler bench was run at each corner outside CI from the doubler's schematic with its estimated wire loads, before it was drawn, with a 180 mV plate triangle: 196.9 / 112.3 mV into 50 ohm at 3.1 / 5.0 GHz at tt, 174.3 / 105.7 mV at ss_cold and 165.2 / 92.1 mV at ff_hot; one doubler tail +-1.5% and a duty of 49.5 or 50.5% leave at least 36.5 dB; doubler and buffer draw 4.59 and 8.14 mA at tt. The extracted doubler gives 52.6, 59.7 and 42.8 mV of 2f at dbl at tt, ss_cold and ff_hot (core_doubler in signoff/core.toml, work tree). The prescaler is the first cut's inverter chain, whose bench at tt divides correctly at 3.1, 4.0 and 6.0 GHz and does not divide at ss_cold. The logic tests count 38 to 39, 50, 62 to 63 and 77 to 78 at 3.1, 4.0, 5.0 and 6.2 GHz over six start phases.
 
-| bench | figures | run folder |
-|---|---|---|
-| loop | R1 on-side drop over vdd - vswref 0.47, 0.53 and 0.51 at the lowest, middle and highest tail current (expected 1.00 +- 0.05, missed, see doc/design_review.rst S1); vload 0.10 to 0.46 V and the replica load V_DS over V_ov 0.65 to 1.37 over code and vtune (R8) | build/signoff/dartune/spec/loop/tt |
-| startup | step error 7 ns after a one-code step 0.77% (R9, at most 1%); lowest tail V_DS - V_DSsat 0.21 V (R2); f_c 2.05 GHz at code 8 and 0.6 V | build/signoff/dartune/spec/startup/tt |
-| doubler | at f_c of 1.55 and 2.5 GHz with a 130 mV plate triangle: 83 and 51 mV of 2f at dbl, 204 and 89 mV into 50 ohm; 1st and 3rd at least 33.1 dB under the 2nd with one doubler tail offset by +-1.5% and at least 35.9 dB with the drive's duty at 49.5 and 50.5% (R3, R4) | build/signoff/dbl.sim.doubler/spec/doubler/tt |
-| prescaler | no wrong clk_div period at 3.1, 4.0 and 6.0 GHz from 30 mV peak through 1.5 kohm, no edge with the input still, 5.4 mA (R5); at ss_cold no division, at ff_hot 8.4 mA | build/signoff/pre.sim.prescaler/spec |
-| logic tests (tests/logic) | counts of 38 to 39, 50, 62 to 63 and 77 to 78 at 3.1, 4.0, 5.0 and 6.2 GHz over six start phases; restart after a reset in mid-calibration; code 15 with cal_done high when clk_div is held | build/logic |
+### Core layout
+
+The multivibrator, the replica and the doubler are drawn by layout/*.tcl on the kit's Magic device generators, one single-finger device per schematic finger with its own guard ring, in rows with a bus channel above and below each. Matched devices are interleaved in common centroid with dummies at the row ends, and the timing capacitor is two cross-coupled cap_cmim halves side by side. The figures below are from `signoff run signoff/core.toml` in the work tree on commit ac59fa1 (extracted layout), which ended SIGNOFF OPEN with DRC, LVS, extraction and the planted layout fault passing.
+
+| cell | area | wiring capacitance | DRC, LVS, extraction | plot |
+|---|---|---|---|---|
+| dartune_mvb | 8510 um2 | 884 fF | pass | doc/dartune_mvb.png |
+| dartune_replica | 3243 um2 | 244 fF | pass | doc/dartune_replica.png |
+| dartune_doubler | 25962 um2 | 1158 fF | pass | doc/dartune_doubler.png |
+
+The drawn wiring is far above the schematics' estimates: about 190 fF on each multivibrator drain against 5 fF, and 37 to 43 fF on the doubler's preamp and cell gate nets. With it the multivibrator does not oscillate even at tt (core_osc plate drive 0.005 mV), and the doubler gives about half of its schematic output. signoff/dartune.toml therefore simulates only the extracted doubler; the multivibrator and replica stay schematics there, and doc/failures.md has the details.
+
+![dartune_mvb](doc/dartune_mvb.png) ![dartune_replica](doc/dartune_replica.png) ![dartune_doubler](doc/dartune_doubler.png)
+
+### Crossings (outside CI)
+
+`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (benches/crossings.toml), from the schematics. The runs below were made in the work tree before the multivibrator and replica were drawn. The doubler runs at ss_high_cold and ss_low_hot still had the doubler's estimated wire loads, the later ones did not. The prescaler is the first cut's inverter chain.
+
+| crossing | loop: pm_deg | startup: startup_ns, step_err_pct | doubler: 2f into 50 ohm at 3.1 / 5.0 GHz | prescaler: wrong periods at 3.1 / 4.0 / 6.0 GHz, still edges |
+|---|---|---|---|---|
+| ss, 1.32 V, -20 C | 52.9 (miss) | 29.0 ns, 0.29% | 293.7 / 189.0 mV | 0 / 0 / 4, 0 (miss at 6.0 GHz) |
+| ss, 1.08 V, 85 C | 68.5 | 30.1 ns (miss), 3.10% (miss) | 110.3 / 56.6 mV (miss) | 37 / 50 / 75, 0 (no division) |
+| ff, 1.08 V, 85 C | 70.6 | no steady oscillation, the bench stopped | 86.9 / 49.5 mV (miss) | 38 / 99 / 66, 139 (no division, free-running) |
+| ff, 1.32 V, -20 C | 56.1 | 20.9 ns, 0.73% | 252.1 / 165.4 mV | 0 / 0 / 0, 0 |
+| ss with fast rppd and cap_cmim, 1.08 V, -20 C | 48.6 (miss) | no steady oscillation, the bench stopped | 132.8 / 85.5 mV | 38 / 50 / 75, 0 (no division) |
+| ff with slow rppd and cap_cmim, 1.32 V, 85 C | 81.9 | 25.4 ns, 0.11% | (see build/crossings) | 0 / 0 / 0, 0 |
+
+Every miss is a row of signoff/pending (crossings). The prescaler bench's off current reads about 52 uA at every crossing because its ideal vbias stand-in is counted in the supply it measures.
+
+### Mismatch, 100 samples
+
+`make mismatch100` has not been run, so no worst figure or yield of the two harmonic rows over 100 samples is recorded.
 
 ### Run time (R7)
 
-The CPU time of each bench at tt, taken as the user time of single-threaded `signoff sim` runs: chain 14.7 min, harm 2.4 min, loop 1.4 min, startup 1.5 min, pn 2.1 min, doubler 1.4 min, prescaler 1.8 min. The decks now also print ngspice's analysis time (`rusage time`) into their logs. The whole `signoff run --only spec` took 16.7 minutes on 8 cores (89 CPU-minutes), with chain, the ten harm samples and three corners of every bench, and a whole `.ci/run` on a clean clone took 16.3 minutes (88 CPU-minutes) and ended `SIGNOFF OPEN` with `43 passed, 0 failed`.
+With the extracted doubler a harm run takes about 10 CPU-minutes instead of 2.4, and the chain more than 30. The whole `.ci/run` above had run 35 minutes on 8 cores when this was written and had not finished, well over the 30 minutes aimed at.
 
 ## Using it
 
