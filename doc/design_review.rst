@@ -81,8 +81,10 @@ call for was reviewed again before it was simulated (V1 to V7), both below.
      - serious
      - harm runs no logic and no restarts: short core runs pick the code and the
        tuning inputs, then one transient with three 40 ns plateaus.
-     - the CPU time of each bench in README.md; a whole CI run on a clean
-       clone took 16.3 minutes on 8 cores.
+     - the CPU time of each bench in README.md. With the extracted doubler a
+       harm run takes about 10 CPU-minutes and the chain over 30, and the last
+       whole CI run on a clean clone had not finished after 35 minutes on 8
+       cores, so the budget no longer closes.
    * - R8
      - A fixed triode load cannot follow a 4.3 to 1 span of tail current.
      - serious
@@ -132,8 +134,9 @@ call for was reviewed again before it was simulated (V1 to V7), both below.
        5.0 GHz). Lower tails do not help, since the 2f voltage goes with the
        square of the drive. A resistor-loaded NMOS preamp inside the doubler
        now lifts the plate triangle before the squarer, and the buffer's
-       pre-stage and output stage carry more current. harm at tt gives
-       120 mV at 5.0 GHz into 50 ohm at 22.0 mW.
+       pre-stage and output stage carry more current. In the last CI run harm
+       at tt gave 47.4 mV with the extracted doubler at 22.1 mW, against 89 mV
+       from the doubler's schematic (README.md).
      - harm.amp_min_mv and harm.power_5g0_mw; the doubler bench.
 
 Review of the first cut
