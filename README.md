@@ -14,13 +14,13 @@ dartune is an inductorless VCO hard macro for the transmitter of an FM-UWB radio
 
 ## Results
 
-Every figure below comes from a whole `.ci/run` on a clean clone of commit ac59fa1 with an empty HOME, unless it says otherwise. In that run every row of signoff/dartune.toml simulates the schematics, except the doubler, whose extracted layout is simulated. The run was still going when this was written: chain at tt, harm at ff_hot and pn at ff_hot, the planted-fault runs and the core configuration had not finished, so their cells say so. Its tests had ended 74 passed, 0 failed (measures 40, rule checks 22, logic 12). signoff/pending lists every row that is not met, with its reason.
+Every figure below comes from a whole `.ci/run` on a clean clone of commit ac59fa1 with an empty HOME, unless it says otherwise. In that run every row of signoff/dartune.toml simulates the schematics, except the doubler, whose extracted layout is simulated. The run was still going when this was written: harm and pn at ff_hot, the planted-fault runs and the core configuration had not finished, so their cells say so. Its tests had ended 74 passed, 0 failed (measures 40, rule checks 22, logic 12). signoff/pending lists every row that is not met, with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | view | state |
 |---|---|---|---|---|---|---|
-| main_typ, calibrated band (chain.cover_pct) | at least 100% | not finished | | | schematic, extracted doubler | open in this run |
-| main_corners | at least 100% | not finished | no output (35.9 mV in the calibration window) | no output (3.4 uV) | same | pending |
-| tuning_low, tuning_high, calibration (chain) | 3.1 GHz, 5.0 GHz, 6% | not finished | no output | no output | same | pending |
+| main_typ, calibrated band (chain.cover_pct) | at least 100% | refused: the low window after the vtune step held cycles from 3.3 to 165 mV (a restart, F1) | | | schematic, extracted doubler | pending |
+| main_corners | at least 100% | as main_typ | no output (35.9 mV in the calibration window) | no output (3.4 uV) | same | pending |
+| tuning_low, tuning_high, calibration (chain) | 3.1 GHz, 5.0 GHz, 6% | no figure (as main_typ); the calibration kept code 7 at 4.03 GHz (0.7% off), read from the chain's wave | no output | no output | same | pending |
 | harmonics_3g1 (harm.sup_3g1_db) | at least 25 dB | 38.5 dB | refused, unsteady swing | not finished | same | pending |
 | harmonics_5g0 (harm.sup_5g0_db) | at least 25 dB | 33.6 dB | refused, unsteady swing | not finished | same | pending |
 | harmonics_3g1_mismatch, 10 samples at tt | at least 25 dB | 33.9, 31.8 and 29.1 dB in samples 1, 2 and 7; samples 3 to 6 and 8 to 10 refused as unsteady | | | same | pending |
