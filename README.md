@@ -18,7 +18,7 @@ Every figure below comes from a whole `.ci/run` on a clean clone of commit ac59f
 
 | row | limit | tt | ss_cold | ff_hot | view | state |
 |---|---|---|---|---|---|---|
-| main_typ, calibrated band (chain.cover_pct) | at least 100% | refused: the low window after the vtune step held cycles from 3.3 to 165 mV (a restart, F1) | | | schematic, extracted doubler | pending |
+| main_typ, calibrated band (chain.cover_pct) | at least 100% | refused: the low window after the vtune step held cycles from 3.3 to 165 mV (most likely the restart after the step, F1) | | | schematic, extracted doubler | pending |
 | main_corners | at least 100% | as main_typ | no output (35.9 mV in the calibration window) | no output (3.4 uV) | same | pending |
 | tuning_low, tuning_high, calibration (chain) | 3.1 GHz, 5.0 GHz, 6% | no figure (as main_typ); the calibration kept code 7 at 4.03 GHz (0.7% off), read from the chain's wave | no output | no output | same | pending |
 | harmonics_3g1 (harm.sup_3g1_db) | at least 25 dB | 38.5 dB | refused, unsteady swing | not finished | same | pending |
