@@ -14,23 +14,23 @@ dartune is an inductorless VCO hard macro for the transmitter of an FM-UWB radio
 
 ## Results
 
-Every figure below comes from a whole `.ci/run` on a clean clone of commit ac59fa1 with an empty HOME, unless it says otherwise. In that run every row of signoff/dartune.toml simulates the schematics, except the doubler, whose extracted layout is simulated. The run was still going when this was written: harm and pn at ff_hot, the planted-fault runs and the core configuration had not finished, so their cells say so. Its tests had ended 74 passed, 0 failed (measures 40, rule checks 22, logic 12). signoff/pending lists every row that is not met, with its reason.
+Every figure below comes from a whole `.ci/run` on a clean clone of commit ac59fa1 with an empty HOME, unless it says otherwise. In that run every row of signoff/dartune.toml simulates the schematics, except the doubler, whose extracted layout is simulated. The dartune configuration ended SIGNOFF FAIL because the calibrated band at tt had no figure and was not yet listed in signoff/pending (it is now, see main_typ); the planted Miller-capacitor fault was caught. The core configuration was still running when this was written. Its tests had ended 74 passed, 0 failed (measures 40, rule checks 22, logic 12). signoff/pending lists every row that is not met, with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | view | state |
 |---|---|---|---|---|---|---|
 | main_typ, calibrated band (chain.cover_pct) | at least 100% | refused: the low window after the vtune step held cycles from 3.3 to 165 mV (most likely the restart after the step, F1) | | | schematic, extracted doubler | pending |
 | main_corners | at least 100% | as main_typ | no output (35.9 mV in the calibration window) | no output (3.4 uV) | same | pending |
 | tuning_low, tuning_high, calibration (chain) | 3.1 GHz, 5.0 GHz, 6% | no figure (as main_typ); the calibration kept code 7 at 4.03 GHz (0.7% off), read from the chain's wave | no output | no output | same | pending |
-| harmonics_3g1 (harm.sup_3g1_db) | at least 25 dB | 38.5 dB | refused, unsteady swing | not finished | same | pending |
-| harmonics_5g0 (harm.sup_5g0_db) | at least 25 dB | 33.6 dB | refused, unsteady swing | not finished | same | pending |
+| harmonics_3g1 (harm.sup_3g1_db) | at least 25 dB | 38.5 dB | refused, unsteady swing | no figure | same | pending |
+| harmonics_5g0 (harm.sup_5g0_db) | at least 25 dB | 33.6 dB | refused, unsteady swing | no figure | same | pending |
 | harmonics_3g1_mismatch, 10 samples at tt | at least 25 dB | 33.9, 31.8 and 29.1 dB in samples 1, 2 and 7; samples 3 to 6 and 8 to 10 refused as unsteady | | | same | pending |
 | harmonics_5g0_mismatch, 10 samples at tt | at least 25 dB | 30.5, 29.5 and 24.5 dB in samples 1, 2 and 7; the rest as above | | | same | pending |
-| amplitude (harm.amp_min_mv) | at least 80 mV | 47.4 mV | refused, unsteady swing | not finished | same | pending |
+| amplitude (harm.amp_min_mv) | at least 80 mV | 47.4 mV | refused, unsteady swing | no figure | same | pending |
 | stability (loop.pm_deg) | at least 55 deg | 70.2 deg | 61.2 deg | 78.7 deg | schematic | met |
 | startup (startup.startup_ns) | at most 30 ns | 26.9 ns | no steady start (999) | 18.5 ns | schematic, extracted doubler | pending |
 | power at 5.0 GHz (harm.power_5g0_mw) | at most 24 mW | 22.1 mW | | | schematic, extracted doubler | met |
 | model_agreement, logic rows | | not built | | | | pending |
-| phase_noise, stretch (pn.pn_1m_dbc, an estimate) | at most -75 dBc/Hz | -58.5 dBc/Hz (code 7, 3.98 GHz) | -58.8 dBc/Hz (code 15, 3.51 GHz) | not finished | schematic | printed only |
+| phase_noise, stretch (pn.pn_1m_dbc, an estimate) | at most -75 dBc/Hz | -58.5 dBc/Hz (code 7, 3.98 GHz) | -58.8 dBc/Hz (code 15, 3.51 GHz) | no oscillation to search the code from | schematic | printed only |
 
 The extracted doubler costs about half of the output (harm at tt gave 89 mV with the doubler's schematic in the work tree, and 47 mV extracted), so amplitude is no longer met at tt. The harm plateaus ran within 1% of their names (3.108, 4.013 and 5.010 GHz at tt). The steadiness check of the frequency measure compares single output cycles and so refuses outputs whose 1st harmonic makes alternate cycles unequal; that is listed in signoff/pending (steady_swing).
 
@@ -75,7 +75,7 @@ Every miss is a row of signoff/pending (crossings). The prescaler bench's off cu
 
 ### Run time (R7)
 
-With the extracted doubler a harm run takes about 10 CPU-minutes instead of 2.4, and the chain more than 30. The whole `.ci/run` above had run 35 minutes on 8 cores when this was written and had not finished, well over the 30 minutes aimed at.
+With the extracted doubler a harm run takes about 10 CPU-minutes instead of 2.4, and the chain more than 30. The dartune configuration of the `.ci/run` above took 2294 s (38 minutes) of spec on 8 cores, and the whole run took over 45 minutes, well over the 30 minutes aimed at.
 
 ## Using it
 
