@@ -14,7 +14,7 @@ dartune is an inductorless VCO hard macro for the transmitter of an FM-UWB radio
 
 ## Results
 
-Every figure below comes from a whole `.ci/run` on a clean clone of commit ac59fa1 with an empty HOME, unless it says otherwise. In that run every row of signoff/dartune.toml simulates the schematics, except the doubler, whose extracted layout is simulated. The dartune configuration ended SIGNOFF FAIL because the calibrated band at tt had no figure and was not yet listed in signoff/pending (it is now, see main_typ); the planted Miller-capacitor fault was caught. The core configuration was still running when this was written. Its tests had ended 74 passed, 0 failed (measures 40, rule checks 22, logic 12). signoff/pending lists every row that is not met, with its reason.
+Every figure below comes from a whole `.ci/run` on a clean clone of commit ac59fa1 with an empty HOME, unless it says otherwise. In that run every row of signoff/dartune.toml simulates the schematics, except the doubler, whose extracted layout is simulated. The dartune configuration ended SIGNOFF FAIL because the calibrated band at tt had no figure and was not yet listed in signoff/pending (it is now, see main_typ); the planted Miller-capacitor fault was caught. The core configuration ended SIGNOFF OPEN (DRC, LVS, extraction and the planted layout fault passed), the own rule check found no violation in any drawn cell, and the run ended `77 passed, 1 failed`, the one failure being that dartune verdict. Its tests had ended 74 passed, 0 failed (measures 40, rule checks 22, logic 12). signoff/pending lists every row that is not met, with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | view | state |
 |---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Every miss is a row of signoff/pending (crossings). The prescaler bench's off cu
 
 ### Run time (R7)
 
-With the extracted doubler a harm run takes about 10 CPU-minutes instead of 2.4, and the chain more than 30. The dartune configuration of the `.ci/run` above took 2294 s (38 minutes) of spec on 8 cores, and the whole run took over 45 minutes, well over the 30 minutes aimed at.
+With the extracted doubler a harm run takes about 10 CPU-minutes instead of 2.4, and the chain more than 30. The dartune configuration of the `.ci/run` above took 2294 s (38 minutes) of spec on 8 cores, and the whole run took 46.4 minutes (292 CPU-minutes), well over the 30 minutes aimed at.
 
 ## Using it
 
