@@ -297,6 +297,17 @@ proc ::dartune::gds::record {type kind {format ""} args} {
     return [binary format Sucucu [expr {4 + [string length $data]}] $type $kind]$data
 }
 
+# BOUNDARY records of one rectangle {layer datatype x0 y0 x1 y1} in um, with
+# scale database units to the um
+proc ::dartune::gds::boundary {shape scale} {
+    lassign $shape layer datatype x0 y0 x1 y1
+    set points {}
+    foreach {x y} [list $x0 $y0 $x1 $y0 $x1 $y1 $x0 $y1 $x0 $y0] {
+        lappend points [expr {int(round($x * $scale))}] [expr {int(round($y * $scale))}]
+    }
+    return [record 8 0][record 13 2 S $layer][record 14 2 S $datatype][record 16 3 I* $points][record 17 0]
+}
+
 # Rectangles to a one-cell GDS file, for drawn test cases: shapes is a list of
 # {layer datatype x0 y0 x1 y1} in um on a 1 nm grid.
 proc ::dartune::gds::write_gds {path cell shapes} {
@@ -313,16 +324,7 @@ proc ::dartune::gds::write_gds {path cell shapes} {
     }
     append out [record 6 6 a* $name]
     foreach shape $shapes {
-        lassign $shape layer datatype x0 y0 x1 y1
-        set points {}
-        foreach {x y} [list $x0 $y0 $x1 $y0 $x1 $y1 $x0 $y1 $x0 $y0] {
-            lappend points [expr {int(round($x * 1000))}] [expr {int(round($y * 1000))}]
-        }
-        append out [record 8 0]
-        append out [record 13 2 S $layer]
-        append out [record 14 2 S $datatype]
-        append out [record 16 3 I* $points]
-        append out [record 17 0]
+        append out [boundary $shape 1000.0]
     }
     append out [record 7 0]
     append out [record 4 0]
@@ -364,17 +366,7 @@ proc ::dartune::gds::add_shapes {path cell shapes} {
                 error "layout $path has no UNITS record"
             }
             foreach shape $shapes {
-                lassign $shape layer datatype x0 y0 x1 y1
-                set points {}
-                foreach {x y} [list $x0 $y0 $x1 $y0 $x1 $y1 $x0 $y1 $x0 $y0] {
-                    lappend points [expr {int(round($x * 1e-6 / $unit))}] \
-                        [expr {int(round($y * 1e-6 / $unit))}]
-                }
-                append out [record 8 0]
-                append out [record 13 2 S $layer]
-                append out [record 14 2 S $datatype]
-                append out [record 16 3 I* $points]
-                append out [record 17 0]
+                append out [boundary $shape [expr {1e-6 / $unit}]]
             }
             set added 1
         }
