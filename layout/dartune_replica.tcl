@@ -127,28 +127,20 @@ add vdd_high [connect $load G $x $yload $y(vdd_high)]
 # Trim gate switches, upside down above the gate channel. They sit half a
 # pitch off the load fingers, so their drops miss the load gate drops.
 set x [expr {1.225 + 12 * $pitch}]
-set first 1
-foreach bit {3 2 1 0} {
-    place MG${bit}N replica_gaten $x $ygate
-    add g$bit [connect $gaten D $x $ygate $y(g$bit)]
-    add vctl [connect $gaten S $x $ygate $y(vctl)]
-    add trim$bit [connect $gaten G $x $ygate $y(trim$bit)]
-    if {$first} {
-        ring_tie $gaten $x $ygate $y(vss_high) vss_high
-        set first 0
-    }
-    set x [expr {$x + $pitch}]
-}
-set x [expr {$x + $pitch}]
-set first 1
-foreach bit {3 2 1 0} {
-    place MG${bit}P replica_gatep $x $ygate
-    add g$bit [connect $gatep D $x $ygate $y(g$bit)]
-    add vdd_high [connect $gatep S $x $ygate $y(vdd_high)]
-    add trim$bit [connect $gatep G $x $ygate $y(trim$bit)]
-    if {$first} {
-        ring_tie $gatep $x $ygate $y(vdd_high) vdd_high
-        set first 0
+foreach {kind cell spots source tie} [list \
+        N replica_gaten $gaten vctl vss_high \
+        P replica_gatep $gatep vdd_high vdd_high] {
+    set first 1
+    foreach bit {3 2 1 0} {
+        place MG${bit}$kind $cell $x $ygate
+        add g$bit [connect $spots D $x $ygate $y(g$bit)]
+        add $source [connect $spots S $x $ygate $y($source)]
+        add trim$bit [connect $spots G $x $ygate $y(trim$bit)]
+        if {$first} {
+            ring_tie $spots $x $ygate $y($tie) $tie
+            set first 0
+        }
+        set x [expr {$x + $pitch}]
     }
     set x [expr {$x + $pitch}]
 }
