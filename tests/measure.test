@@ -91,6 +91,27 @@ test frequency-dying "a dying ring is refused, not read" -body {
     frequency [wave dying.dat]
 } -returnCodes error -match glob -result "unsteady swing*"
 
+test frequency-alternate-cycles "alternate cycles unequal by a 1st harmonic are refused one by one" -body {
+    frequency [wave doubled_alternate.dat]
+} -returnCodes error -match glob -result "unsteady swing*"
+
+test frequency-alternate-group "the same output judged by whole core periods reads 3.1 GHz" -body {
+    set f [frequency [wave doubled_alternate.dat] rise 1e-3 0.1 2]
+    near $f 3.1e9 3.1e6
+} -result 1
+
+test frequency-burst-group "a growing doubled output is refused by whole core periods too" -body {
+    frequency [wave doubled_burst.dat] rise 1e-3 0.1 2
+} -returnCodes error -match glob -result "unsteady swing*"
+
+test frequency-group-bad "a group that is not a whole number of cycles is refused" -body {
+    frequency [wave doubled_1st.dat] rise 1e-3 0.1 1.5
+} -returnCodes error -match glob -result "group must be*"
+
+test frequency-group-few "three cycles make no two groups of two" -body {
+    frequency [window [wave doubled_1st.dat] 0.05e-9 1.45e-9] rise 1e-3 0.1 2
+} -returnCodes error -match glob -result "only 3 cycles*"
+
 test frequency-nan "a NaN sample is refused" -body {
     set tone [wave tone_4g0.dat]
     dict set tone v [lreplace [dict get $tone v] 100 100 NaN]

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Writes the synthetic tones of the measure tests into this folder.
-# Generated files: tone_*.dat, doubled_*.dat, edges.dat, irregular.dat, dying.dat, bad_*.dat, empty.dat.
+# Generated files: tone_*.dat, doubled_*.dat (with doubled_alternate and doubled_burst), edges.dat, irregular.dat, dying.dat, bad_*.dat, empty.dat.
 
 set here [file dirname [file normalize [info script]]]
 set pi [expr {acos(-1.0)}]
@@ -32,6 +32,19 @@ write_wave doubled_1st.dat 20e-9 {
 write_wave doubled_3rd.dat 20e-9 {
     set w [expr {2 * acos(-1.0) * 1.55e9 * $t}]
     expr {0.002 * sin($w + 0.3) + 0.1 * sin(2 * $w) + 0.005 * sin(3 * $w + 1.1)}
+}
+
+# Doubled output with its 1st harmonic 21 dB down, in the phase that makes
+# alternate cycles unequal by about 12%
+write_wave doubled_alternate.dat 20e-9 {
+    set w [expr {2 * acos(-1.0) * 1.55e9 * $t}]
+    expr {0.0089 * cos($w) + 0.1 * sin(2 * $w)}
+}
+
+# Doubled output growing as after a restart, time constant 5 ns
+write_wave doubled_burst.dat 20e-9 {
+    set w [expr {2 * acos(-1.0) * 1.55e9 * $t}]
+    expr {0.1 * (1.0 - exp(-$t / 5e-9)) * sin(2 * $w)}
 }
 
 # 2.5 GHz pulse train with 20 ps edges: rising through 0.5 at 0.1 ns + k * 0.4 ns,

@@ -101,11 +101,16 @@ proc ::dartune::measure::crossings {wave {edge rise}} {
 # A wave whose swing is under floor volts is taken as no signal, so that
 # numerical noise on a stopped output never reads as a frequency. The tone must
 # also be steady: a restart burst or a dying ring is refused rather than read.
-# Every period stays within spread of the mean period, and every cycle's swing
-# within spread of the largest.
-proc ::dartune::measure::frequency {wave {edge rise} {floor 1e-3} {spread 0.1}} {
+# Cycles are judged in groups of whole periods of the source: a doubled output
+# takes group 2, since a 1st harmonic 25 dB down already makes its alternate
+# cycles unequal. Every group's span stays within spread of the mean, and every
+# group's swing within spread of the largest.
+proc ::dartune::measure::frequency {wave {edge rise} {floor 1e-3} {spread 0.1} {group 1}} {
     if {$edge ni {rise fall}} {
         error "edge must be rise or fall, not $edge"
+    }
+    if {![string is integer -strict $group] || $group < 1} {
+        error "group must be a whole number of cycles, not $group"
     }
     set values [dict get $wave v]
     foreach v [concat [dict get $wave t] $values] {
@@ -122,27 +127,31 @@ proc ::dartune::measure::frequency {wave {edge rise} {floor 1e-3} {spread 0.1}} 
         error "only [llength $times] crossings in the window, no frequency"
     }
     set count [expr {[llength $times] - 1}]
+    set groups [expr {$count / $group}]
+    if {$groups < 2} {
+        error "only $count cycles in the window, fewer than two groups of $group"
+    }
     set mean [expr {([lindex $times end] - [lindex $times 0]) / $count}]
 
-    # period and swing of each cycle
+    # span and swing of each group of cycles
     set swings {}
     set index 0
     set cycle {}
     foreach t [dict get $wave t] v $values {
         if {$t < [lindex $times 0]} continue
-        while {$index < $count && $t > [lindex $times $index+1]} {
+        while {$index < $groups && $t > [lindex $times [expr {($index + 1) * $group}]]} {
             lappend swings [expr {[tcl::mathfunc::max {*}$cycle] - [tcl::mathfunc::min {*}$cycle]}]
             set cycle {}
             incr index
         }
-        if {$index >= $count} break
+        if {$index >= $groups} break
         lappend cycle $v
     }
-    for {set k 0} {$k < $count} {incr k} {
-        set period [expr {[lindex $times $k+1] - [lindex $times $k]}]
-        if {abs($period / $mean - 1.0) > $spread} {
-            error [format "irregular crossings: period %d is %.4g s against a mean of %.4g s" \
-                [expr {$k + 1}] $period $mean]
+    for {set k 0} {$k < $groups} {incr k} {
+        set span [expr {[lindex $times [expr {($k + 1) * $group}]] - [lindex $times [expr {$k * $group}]]}]
+        if {abs($span / ($group * $mean) - 1.0) > $spread} {
+            error [format "irregular crossings: group %d spans %.4g s against a mean of %.4g s" \
+                [expr {$k + 1}] $span [expr {$group * $mean}]]
         }
     }
     set largest [tcl::mathfunc::max {*}$swings]

@@ -23,7 +23,8 @@ if {[catch {
     set wave [read_wave [file join $folder chain_out.dat]]
     foreach {name span} $windows {
         set piece [window $wave {*}$span]
-        set f($name) [frequency $piece]
+        # steadiness judged by core periods, two output cycles each
+        set f($name) [frequency $piece rise 1e-3 0.1 2]
         set a($name) [lindex [harmonics $piece [expr {$f($name) / 2.0}]] 1]
         if {$a($name) < $floor} {
             error [format "window %s carries %.1f mV of 2nd harmonic, not a running output" \

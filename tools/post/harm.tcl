@@ -26,7 +26,8 @@ if {[catch {
     set amplitudes {}
     foreach {name span} $plateaus {
         set piece [window $output {*}$span]
-        set f_out [frequency $piece]
+        # steadiness judged by core periods, two output cycles each
+        set f_out [frequency $piece rise 1e-3 0.1 2]
         set aim [dict get $named $name]
         if {abs($f_out / $aim - 1.0) > 0.01} {
             error [format "plateau %s ran at %.4f GHz, not within 1%% of %.1f GHz" \
