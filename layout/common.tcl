@@ -140,3 +140,120 @@ proc finish {cell} {
     }
     close $handle
 }
+
+# strip device cells, shared by the drawn cells
+set cells [dict create]
+proc make {name kind args} {
+    global cells
+    switch $kind {
+        nmos - pmos {
+            lassign $args w l nf viagate metal2
+            if {$nf eq ""} {
+                set nf 1
+            }
+            if {$metal2 eq ""} {
+                set metal2 100
+            }
+            # At 0.13 um the fingers sit 0.51 um apart, too close for a Via1 on
+            # each gate contact, so those gates leave on Metal1.
+            if {$viagate eq ""} {
+                set viagate [expr {$nf > 1 && $l < 0.2 ? 0 : 100}]
+            }
+            set params [list w $w l $l nf $nf guard 1 topc 0 botc 1 \
+                set_y_to_guard 0.6 viagate $viagate conn_gates 0 viasrc $metal2 viadrn $metal2]
+            if {$nf == 1} {
+                set found [device $name sg13_lv_$kind $params {D S G}]
+                lassign [dict get $found D] xd y
+                lassign [dict get $found S] xs
+                lassign [dict get $found G] xg gy
+                set contacts [lsort -real [list $xd $xs]]
+                set gates [list $xg]
+                dict set spots dfirst [expr {$xd < $xs}]
+            } else {
+                set found [device $name sg13_lv_$kind $params {D0 G0 G1}]
+                lassign [dict get $found D0] x0 y
+                lassign [dict get $found G0] xg gy
+                set pitch [expr {[lindex [dict get $found G1] 0] - $xg}]
+                set contacts {}
+                set gates {}
+                for {set k 0} {$k <= $nf} {incr k} {
+                    lappend contacts [expr {$x0 + $k * $pitch}]
+                    if {$k < $nf} {
+                        lappend gates [expr {$xg + $k * $pitch}]
+                    }
+                }
+            }
+            dict set spots bbox [dict get $found bbox]
+            dict set spots contacts $contacts
+            dict set spots gates $gates
+            dict set spots cy $y
+            dict set spots gy $gy
+            dict set spots nf $nf
+            dict set spots viagate $viagate
+            dict set spots metal2 $metal2
+            dict set spots w $w
+        }
+        rppd - rsil {
+            lassign $args w l
+            set spots [device $name $kind [list w $w l $l bar 0 guard 0] {R1 R2}]
+        }
+        cmim {
+            lassign $args w l
+            set spots [device $name cap_cmim [list w $w l $l] {C1 C2}]
+        }
+    }
+    dict set cells $name [list $kind $spots]
+}
+
+# a cell turned a quarter counterclockwise, as its own entry
+proc turn {name} {
+    global cells
+    lassign [dict get $cells $name] kind spots
+    set turned {}
+    dict for {key value} $spots {
+        if {$key eq "bbox"} {
+            lassign $value x0 y0 x1 y1
+            dict set turned bbox [list [expr {-$y1}] $x0 [expr {-$y0}] $x1]
+        } else {
+            lassign $value x y
+            dict set turned $key [list [expr {-$y}] $x]
+        }
+    }
+    dict set cells $name/270 [list $kind $turned $name 270]
+}
+
+# A single-finger MOS as a row item: its name, cell, the nets of its contacts
+# from left to right and the net of its gate.
+proc one {name cell d g s} {
+    global cells
+    set spots [lindex [dict get $cells $cell] 1]
+    set contacts [expr {[dict get $spots dfirst] ? [list $d $s] : [list $s $d]}]
+    return [list $name $cell $contacts [list $g]]
+}
+
+# Fingers in one diffusion, in the order of a pattern, each key standing for a
+# device and its nets (drain, gate, source); neighbours share the contact between
+# them, starting from the net of the leftmost contact.
+proc strip {name cell first pattern devices} {
+    global cells
+    set spots [lindex [dict get $cells $cell] 1]
+    if {[string length $pattern] != [dict get $spots nf]} {
+        error "strip $name has [string length $pattern] fingers, cell $cell [dict get $spots nf]"
+    }
+    set contacts [list $first]
+    set gates {}
+    set left $first
+    foreach key [split $pattern ""] {
+        lassign [dict get $devices $key] d g s
+        if {$left eq $s} {
+            set left $d
+        } elseif {$left eq $d} {
+            set left $s
+        } else {
+            error "strip $name: finger $key does not touch $left"
+        }
+        lappend contacts $left
+        lappend gates $g
+    }
+    return [list $name $cell $contacts $gates]
+}

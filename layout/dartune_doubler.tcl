@@ -4,176 +4,128 @@ source [file join [file dirname [info script]] common.tcl]
 # source, resistor top, cap plate named first) and one below it (MOS gate, resistor
 # bottom, other plate, ring tie). A net in more than one channel is joined by a
 # Metal5 vertical placed near the middle of its drops, clear of the cap plates.
+# Matched devices share one diffusion, finger by finger, inside one guard ring.
 
-# device cells
-set cells [dict create]
-proc make {name kind args} {
-    global cells
-    switch $kind {
-        nmos - pmos {
-            lassign $args w l viagate
-            if {$viagate eq ""} {
-                set viagate 100
-            }
-            set spots [device $name sg13_lv_$kind [list w $w l $l nf 1 guard 1 \
-                topc 0 botc 1 set_y_to_guard 0.6 viagate $viagate] {D S G}]
-            dict set spots viagate $viagate
-            dict set spots w $w
-        }
-        rppd - rsil {
-            lassign $args w l
-            set spots [device $name $kind [list w $w l $l bar 0 guard 0] {R1 R2}]
-        }
-        cmim {
-            lassign $args w l
-            set spots [device $name cap_cmim [list w $w l $l] {C1 C2}]
-        }
-    }
-    dict set cells $name [list $kind $spots]
-}
-
+# The signal strips keep their contacts on Metal1 alone and take Via1 at the top
+# only, since Metal2 over every contact doubled the coupling of the drains to
+# the sources beside them.
+make dbl_nq nmos 4 0.13 48 0 0
+make dbl_npre2 nmos 4 0.13 20 0 0
+make dbl_npre1 nmos 4 0.13 10 0 0
+make dbl_nt nmos 10 0.75 18
+make dbl_ntail2 nmos 3.625 0.26 18
+make dbl_ntail1 nmos 3.75 0.26 10
+make dbl_nref nmos 4.25 0.75 10
+make dbl_nrefp nmos 3 0.26 2
+make dbl_nrep nmos 5 0.13 6 0 0
+make dbl_nrepp nmos 3.3 0.13 2 0 0
+make dbl_nmir nmos 2 1 4
 make dbl_n4 nmos 4 0.13
-make dbl_n5l nmos 5 0.75
-make dbl_n4m nmos 4 0.26
-make dbl_n3m nmos 3 0.26
-make dbl_n425 nmos 4.25 0.75
-make dbl_n5 nmos 5 0.13
-make dbl_n33 nmos 3.3 0.13
-make dbl_n2l nmos 2 1
 make dbl_n1 nmos 1 0.13
 # The 0.5 um device has its drain and source pads too close above the gate
 # for a Via1 there, so its gate leaves on Metal1.
-make dbl_n05 nmos 0.5 0.13 0
+make dbl_n05 nmos 0.5 0.13 1 0
 make dbl_p1 pmos 1 0.13
-make dbl_p4 pmos 4 0.5
+make dbl_pmir pmos 4 0.5 22
 make dbl_r11 rppd 1 11
 make dbl_r53 rppd 2 5.3
-make dbl_r6 rppd 2 6
-make dbl_r44 rppd 1 4.4
-make dbl_r26 rppd 1 2.6
+make dbl_r45 rppd 2 4.5
+make dbl_r9 rppd 1 9
+make dbl_r285 rppd 1 2.85
 make dbl_rl rsil 0.5 65
 make dbl_rl2 rsil 2 56
 make dbl_c14 cmim 14.2 14.2
 make dbl_c18 cmim 18.3 18.3
-
-# a cell turned a quarter counterclockwise, as its own entry
-proc turn {name} {
-    global cells
-    lassign [dict get $cells $name] kind spots
-    set turned {}
-    dict for {key value} $spots {
-        if {$key eq "bbox"} {
-            lassign $value x0 y0 x1 y1
-            dict set turned bbox [list [expr {-$y1}] $x0 [expr {-$y0}] $x1]
-        } else {
-            lassign $value x y
-            dict set turned $key [list [expr {-$y}] $x]
-        }
-    }
-    dict set cells $name/270 [list $kind $turned $name 270]
-}
 turn dbl_rl
 turn dbl_rl2
 
 file delete -force dartune_doubler.mag
 load dartune_doubler -force
 
-# fingers in the order of a pattern, each key standing for a device and its nets
-proc fingers {pattern cell devices} {
-    global count
-    set out {}
-    foreach key [split $pattern ""] {
-        set nets [lassign [dict get $devices $key] device]
-        lappend out [list ${device}_[incr count($device)] $cell {*}$nets]
-    }
-    return $out
-}
-
-# tails M5 and M6
-set tail [fingers [string repeat ABBA 8] dbl_n5l {A {M5 s1 nt vss} B {M6 s2 nt vss}}]
-set row(tail) [list \
-    [list DT1 dbl_n5l vss vss vss] {*}$tail [list DT2 dbl_n5l vss vss vss]]
+# tails M5 and M6 sharing their drains, dummies at the ends
+set row(tail) [list [strip TAIL dbl_nt vss XAABBBBAAAABBBBAAX \
+    {A {s1 nt vss} B {s2 nt vss} X {vss vss vss}}]]
 
 # Gilbert quad: large M1 (A) and M3 (B), small M4 (C) and M2 (D) in the middle
 set nets {A {M1 dl gp s1} B {M3 dl gn s2} C {M4 dbl gn s1} D {M2 dbl gp s2}}
 set row(quad) [list \
-    [list DQ1 dbl_n4 vss vss vss] \
-    {*}[fingers [string repeat AB 11]CDDC[string repeat BA 11] dbl_n4 $nets] \
-    [list DQ2 dbl_n4 vss vss vss]]
+    [one DQ1 dbl_n4 vss vss vss] \
+    [strip QUAD dbl_nq s1 AAAAABBBBBBAAAAAABBBBBDCCDBBBBBAAAAAABBBBBBAAAAA \
+        [dict map {key value} $nets {lrange $value 1 end}]] \
+    [one DQ2 dbl_n4 vss vss vss]]
 
 # loads and gate bias of the cell, coupling caps of the second pair, pull-ups
 # of the second pair's gates
 set row(cellpass) [list \
-    [list RPB dbl_r6 op vdd] {gap 2.0} \
+    [list RPB dbl_r45 op vdd] {gap 2.0} \
     [list CCP dbl_c18 op gp {tab 6.0}] {gap 2.0} \
-    [list RBP dbl_r44 vg gp] {gap 2.0} \
-    [list MPUJP dbl_p1 jp en vdd] [list MPUJN dbl_p1 jn en vdd] {gap 2.0} \
-    [list RBN dbl_r44 vg gn] {gap 2.0} \
+    [list RBP dbl_r9 vg gp] {gap 2.0} \
+    [one MPUJP dbl_p1 jp en vdd] [one MPUJN dbl_p1 jn en vdd] {gap 2.0} \
+    [list RBN dbl_r9 vg gn] {gap 2.0} \
     [list CCN dbl_c18 on gn {tab -6.0}] {gap 2.0} \
-    [list RPA dbl_r6 on vdd]]
+    [list RPA dbl_r45 on vdd]]
 
 # drain loads of the quad lying across, pull-ups of its gates between them
 set row(loads) [list \
     [list RL dbl_rl/270 vdd dbl] {gap 2.0} \
-    [list MPUP dbl_p1 gp en vdd] [list MPUN dbl_p1 gn en vdd] {gap 2.0} \
+    [one MPUP dbl_p1 gp en vdd] [one MPUN dbl_p1 gn en vdd] {gap 2.0} \
     [list RL2 dbl_rl2/270 dl vdd]]
 
 # second preamp pair M7 (A) and M8 (B), tail M9 on both sides
+set tail2 {M {sa ntp vss} X {vss vss vss}}
 set row(pre2) [list \
-    {*}[fingers [string repeat M 15] dbl_n3m {M {M9 sa ntp vss}}] \
-    [list DP1 dbl_n4 vss vss vss] \
-    {*}[fingers [string repeat ABBA 5] dbl_n4 {A {M7 on jp sa} B {M8 op jn sa}}] \
-    [list DP2 dbl_n4 vss vss vss] \
-    {*}[fingers [string repeat M 14] dbl_n3m {M {M9 sa ntp vss}}]]
+    [strip TAILP2A dbl_ntail2 vss X[string repeat M 16]X $tail2] \
+    [one DP1 dbl_n4 vss vss vss] \
+    [strip PRE2 dbl_npre2 sa AABBBBAABBAABBAAAABB {A {on jp sa} B {op jn sa}}] \
+    [one DP2 dbl_n4 vss vss vss] \
+    [strip TAILP2B dbl_ntail2 vss X[string repeat M 16]X $tail2]]
 
 # first pair's loads and caps, input caps and their bias, mirrored about the middle
 set row(prepass) [list \
     [list R10 dbl_r53 o1n vdd] {gap 1.5} \
     [list R12 dbl_r11 vgp jp] {gap 2.0} \
-    [list C10 dbl_c14 o1n jp {tab 5.0}] {gap 2.0} \
-    [list MPUIP dbl_p1 ip en vdd] {gap 2.0} \
+    [list C10 dbl_c18 o1n jp {tab 6.0}] {gap 2.0} \
+    [one MPUIP dbl_p1 ip en vdd] {gap 2.0} \
     [list RIP dbl_r11 ip vgp] {gap 2.0} \
     [list CIP dbl_c14 sp ip {tab 5.0 flip 1}] {gap 2.0} \
     [list CIN dbl_c14 sn in {tab -5.0 flip 1}] {gap 2.0} \
     [list RIN dbl_r11 in vgp] {gap 2.0} \
-    [list MPUIN dbl_p1 in en vdd] {gap 2.0} \
-    [list C11 dbl_c14 o1p jn {tab -5.0}] {gap 2.0} \
+    [one MPUIN dbl_p1 in en vdd] {gap 2.0} \
+    [list C11 dbl_c18 o1p jn {tab -6.0}] {gap 2.0} \
     [list R13 dbl_r11 vgp jn] {gap 1.5} \
     [list R11 dbl_r53 o1p vdd]]
 
 # first preamp pair M10 (A) and M11 (B), tail M12 on both sides
+set tail1 {M {s0 ntp vss} X {vss vss vss}}
 set row(pre1) [list \
-    {*}[fingers [string repeat M 8] dbl_n4m {M {M12 s0 ntp vss}}] \
-    [list DR1 dbl_n4 vss vss vss] \
-    {*}[fingers ABBAABBAAB dbl_n4 {A {M10 o1n ip s0} B {M11 o1p in s0}}] \
-    [list DR2 dbl_n4 vss vss vss] \
-    {*}[fingers [string repeat M 7] dbl_n4m {M {M12 s0 ntp vss}}]]
+    [strip TAILP1A dbl_ntail1 vss X[string repeat M 8]X $tail1] \
+    [one DR1 dbl_n4 vss vss vss] \
+    [strip PRE1 dbl_npre1 o1n ABBAABBAAB {A {o1n ip s0} B {o1p in s0}}] \
+    [one DR2 dbl_n4 vss vss vss] \
+    [strip TAILP1B dbl_ntail1 vss X[string repeat M 8]X $tail1]]
 
 # bias and enable, NMOS
 set row(biasn) [list \
-    [list DB1 dbl_n425 vss vss vss] \
-    {*}[fingers [string repeat T 8] dbl_n425 {T {MT nt nt vss}}] \
-    {*}[fingers [string repeat P 2] dbl_n3m {P {MTP ntp ntp vss}}] \
-    {*}[fingers [string repeat R 6] dbl_n5 {R {MR vg vg sr}}] \
-    {*}[fingers [string repeat Q 2] dbl_n33 {Q {MRP vgp vgp sr}}] \
-    {*}[fingers [string repeat N 4] dbl_n2l {N {MNR pd vt vss}}] \
-    [list MSW dbl_n4 vbias en vt] \
-    [list MOFF dbl_n1 vt enb vss] \
-    [list MI2 dbl_n05 enb en vss] \
-    [list MTOFF dbl_n1 nt enb vss] \
-    [list MTPOFF dbl_n1 ntp enb vss] \
-    [list MSR dbl_n4 rb en vss] \
-    [list DB2 dbl_n4 vss vss vss] {gap 2.0} \
-    [list RS dbl_r26 rb sr]]
+    [strip REF dbl_nref vss X[string repeat T 8]X {T {nt nt vss} X {vss vss vss}}] \
+    [strip REFP dbl_nrefp vss PP {P {ntp ntp vss}}] \
+    [strip REP dbl_nrep sr RRRRRR {R {vg vg sr}}] \
+    [strip REPP dbl_nrepp sr QQ {Q {vgp vgp sr}}] \
+    [strip MIRN dbl_nmir vss NNNN {N {pd vt vss}}] \
+    [one MSW dbl_n4 vbias en vt] \
+    [one MOFF dbl_n1 vt enb vss] \
+    [one MI2 dbl_n05 enb en vss] \
+    [one MTOFF dbl_n1 nt enb vss] \
+    [one MTPOFF dbl_n1 ntp enb vss] \
+    [one MSR dbl_n4 rb en vss] \
+    [one DB2 dbl_n4 vss vss vss] {gap 2.0} \
+    [list RS dbl_r285 rb sr]]
 
-# bias mirror and enable, PMOS
+# bias mirror and enable, PMOS: MP2 (A), MP3 (B), MP4 (C), MP5 (D), diode MP1 (E)
 set row(biasp) [list \
-    [list DM1 dbl_p4 vdd vdd vdd] \
-    {*}[fingers CABABCABDEEDBACBABAC dbl_p4 \
-        {A {MP2 vg pd vdd} B {MP3 nt pd vdd} C {MP4 vgp pd vdd} D {MP5 ntp pd vdd} E {MP1 pd pd vdd}}] \
-    [list DM2 dbl_p4 vdd vdd vdd] \
-    [list MPU dbl_p1 pd en vdd] \
-    [list MI1 dbl_p1 enb en vdd]]
+    [strip MIRP dbl_pmir vdd XCCAABBAABBEEDDBBAACCX \
+        {A {vg pd vdd} B {nt pd vdd} C {vgp pd vdd} D {ntp pd vdd} E {pd pd vdd} X {vdd vdd vdd}}] \
+    [one MPU dbl_p1 pd en vdd] \
+    [one MI1 dbl_p1 enb en vdd]]
 
 set order {tail quad loads cellpass pre2 prepass pre1 biasn biasp}
 
@@ -279,10 +231,21 @@ foreach r $order {
         set nets [lrange $item 2 end]
         switch [kind $cell] {
             nmos - pmos {
-                lassign $nets d g s
-                add $r.u $d [list pin $cell D $ox]
-                add $r.u $s [list pin $cell S $ox]
-                add $r.d $g [list pin $cell G $ox]
+                lassign $nets contacts gates
+                foreach net $contacts x [dict get [spots $cell] contacts] {
+                    add $r.u $net [list contact $cell $x $ox]
+                }
+                # neighbouring gates of one net share a strap and a single drop
+                set run {}
+                set previous ""
+                foreach net [concat $gates END] x [concat [dict get [spots $cell] gates] 0] {
+                    if {$net ne $previous && [llength $run]} {
+                        add $r.d $previous [list gates $cell $run $ox]
+                        set run {}
+                    }
+                    lappend run $x
+                    set previous $net
+                }
             }
             rppd - rsil {
                 lassign $nets top bottom
@@ -310,14 +273,14 @@ foreach r $order {
 array set busorder {
     tail.u {s1 s2 vss}
     quad.d {gp gn vss}
-    quad.u {vss s1 dl s2 dbl}
+    quad.u {s1 s2 dbl dl vss}
     loads.u {dl vdd gp gn}
     cellpass.d {vdd gp gn en}
     cellpass.u {vdd op on vg jp jn}
     pre2.d {jp jn vss ntp}
-    pre2.u {on op sa vss}
+    pre2.u {sa on op vss}
     pre1.d {ip in vss ntp}
-    pre1.u {o1n o1p s0 vss}
+    pre1.u {s0 o1n o1p vss}
 }
 set pairs {gp gn s1 s2 op on jp jn ip in o1n o1p}
 foreach channel [array names channelnets] {
@@ -417,27 +380,50 @@ foreach r $order {
                     lassign [dict get [spots $cell] bbox] bx0 by0
                     set oy [expr {$rowbottom($r) - $by0}]
                     lassign [terminal [spots $cell] $pin $ox $oy] x y
-                    switch -glob [kind $cell],$pin {
-                        *,G {
-                            if {[dict get [spots $cell] viagate]} {
-                                rect m2 [expr {$x - 0.1}] [expr {$y - 0.9}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-                                set y [expr {$y - 0.6}]
-                            } else {
-                                set y [expr {$y - 0.34}]
-                                rect m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.34}]
-                                via $x $y m1 m2
-                                rect m2 [expr {$x - 0.13}] [expr {$y - 0.66}] [expr {$x + 0.13}] [expr {$y + 0.15}]
-                            }
-                        }
-                        *,D - *,S {
-                            # via at the top of the strip, so the drops run short
-                            set y [expr {$y + max(0.0, [dict get [spots $cell] w] / 2.0 - 0.18)}]
-                            rect m2 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.5}]
-                        }
-                        rsil,* {
-                            rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                    if {[kind $cell] eq "rsil"} {
+                        rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                    }
+                    drop $x $y $ybus
+                    lappend xs($channel,$net) $x
+                }
+                gates {
+                    lassign $what type cell run ox
+                    set spots [spots $cell]
+                    set oy [expr {$rowbottom($r) - [lindex [dict get $spots bbox] 1]}]
+                    set yg [expr {$oy + [dict get $spots gy]}]
+                    foreach xg $run {
+                        set x [expr {$ox + $xg}]
+                        if {[dict get $spots viagate]} {
+                            set y [expr {$yg - 0.6}]
+                            rect m2 [expr {$x - 0.1}] [expr {$yg - 0.9}] [expr {$x + 0.1}] [expr {$yg + 0.145}]
+                        } else {
+                            set y [expr {$yg - 0.34}]
+                            rect m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.34}]
+                            via $x $y m1 m2
+                            rect m2 [expr {$x - 0.13}] [expr {$y - 0.66}] [expr {$x + 0.13}] [expr {$y + 0.15}]
                         }
                     }
+                    set x0 [expr {$ox + [lindex $run 0]}]
+                    set x1 [expr {$ox + [lindex $run end]}]
+                    if {$x1 > $x0} {
+                        rect m2 [expr {$x0 - 0.13}] [expr {$y - 0.13}] [expr {$x1 + 0.13}] [expr {$y + 0.13}]
+                    }
+                    set x [expr {$ox + [lindex $run [expr {[llength $run] / 2}]]}]
+                    drop $x $y $ybus
+                    lappend xs($channel,$net) $x
+                }
+                contact {
+                    lassign $what type cell xc ox
+                    set spots [spots $cell]
+                    set oy [expr {$rowbottom($r) - [lindex [dict get $spots bbox] 1]}]
+                    set x [expr {$ox + $xc}]
+                    # via at the top of the strip, so the drops run short
+                    set y [expr {$oy + [dict get $spots cy] + max(0.0, [dict get $spots w] / 2.0 - 0.18)}]
+                    if {![dict get $spots metal2]} {
+                        via $x $y m1 m2
+                        rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+                    }
+                    rect m2 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.5}]
                     drop $x $y $ybus
                     lappend xs($channel,$net) $x
                 }
@@ -453,9 +439,10 @@ foreach r $order {
                 }
                 plate {
                     lassign $what type cell ox tab direction
+                    lassign [dict get [spots $cell] bbox] bx0 by0 bx1 by1
                     set xt [expr {$ox + $tab}]
                     if {$direction eq "up"} {
-                        set y0 [expr {$rowtop($r) - 0.3}]
+                        set y0 [expr {$rowbottom($r) + $by1 - $by0 - 0.3}]
                         set y1 [expr {$ybus + 0.15}]
                     } else {
                         set y0 [expr {$ybus - 0.15}]

@@ -1,403 +1,674 @@
 source [file join [file dirname [info script]] common.tcl]
 
-set switch [mos mvb_switch nmos 10 0.13 1]
-set regen [mos mvb_regen nmos 5 0.13 1]
-set tail [mos mvb_tail nmos 10 0.6]
-set load [mos mvb_load pmos 1.2 0.13 1]
-set hold [mos mvb_hold pmos 5 0.13]
-set gaten [mos mvb_gaten nmos 1 0.13 1]
-set gatep [mos mvb_gatep pmos 1 0.13 1]
-set small [device mvb_small sg13_lv_nmos \
-    {w 0.5 l 0.13 nf 1 guard 1 topc 0 botc 1 set_y_to_guard 0.6 viagate 0} {D S G} upsidedown]
-set driver [mos mvb_driver pmos 2 0.13 1]
-set timing [device mvb_ct cap_cmim {w 11 l 11} {C1 C2}]
-set delaycap [device mvb_cd cap_cmim {w 15.3 l 15.3} {C1 C2}]
-set delayres [device mvb_rd rppd {w 0.5 l 96 bar 0 guard 0} {R1 R2} clockwise]
+# Sizes as in xschem/generate/dartune_mvb.tcl: finger width and length in um,
+# then fingers of each device
+set size(switch) {10 0.13 6}
+set size(tail) {10 0.6 17}
+set size(clamp) {5 0.13 8}
+set size(hold) {5 0.13 4}
+set size(load) {1.2 0.13}
+set size(timing) 9
+set size(delay) 15.3
+set size(delayres) {0.5 96}
+
+# Rows of devices, bottom first. Each row has a channel above it (MOS drain and
+# source, resistor top, cap plate named first) and one below it (MOS gate, resistor
+# bottom, other plate, ring tie). A net in more than one channel is joined by a
+# Metal5 vertical placed near the middle of its drops, clear of the cap plates.
+# Matched devices share one diffusion, finger by finger, inside one guard ring.
+
+# Two matched devices A and B on one shared rail, in pairs of fingers around
+# each drain and mirrored so that both centroids fall in the middle. An odd
+# count leaves one finger of each at the ends, so the strip begins and ends on
+# a drain and its dummies stand apart; an even count ends on the rail with
+# dummy fingers X in the strip.
+proc centroid {count} {
+    set odd [expr {$count % 2}]
+    set keys [expr {$odd ? {BB AA} : {AA BB}}]
+    set pattern [expr {$odd ? "A" : "X"}]
+    for {set k 0} {$k < $count - $odd} {incr k} {
+        append pattern [lindex $keys [expr {$k % 2}]]
+    }
+    append pattern [expr {$odd ? "B" : "X"}]
+    return $pattern
+}
+
+# Contacts stay on Metal1 with one Via1 at the strip top, as in the doubler, so
+# the drains see little Metal2 beside their sources.
+lassign $size(switch) width length count
+set switchleft [expr {($count + 1) / 2}]
+set switchright [expr {$count - $switchleft}]
+foreach fingers [lsort -unique [list $switchleft $switchright]] {
+    make mvb_ns$fingers nmos $width $length $fingers 0 0
+}
+make mvb_nd nmos $width $length
+
+lassign $size(tail) width length count
+set tailpattern [centroid $count]
+make mvb_nt nmos $width $length [string length $tailpattern] 100 0
+make mvb_ntd nmos $width $length
+
+lassign $size(clamp) width length count
+set clamppattern [centroid $count]
+make mvb_pc pmos $width $length [string length $clamppattern] 0 0
+make mvb_pcd pmos $width $length
+
+lassign $size(hold) width length count
+make mvb_ph pmos $width $length $count 0 0
+
+make mvb_pl pmos {*}$size(load) 32 0 0
+make mvb_n1 nmos 1 0.13
+make mvb_p1 pmos 1 0.13
+make mvb_p2 pmos 2 0.13
+make mvb_n05 nmos 0.5 0.13 1 0
+make mvb_ct cmim $size(timing) $size(timing)
+make mvb_cd cmim $size(delay) $size(delay)
+make mvb_rd rppd {*}$size(delayres)
 
 file delete -force dartune_mvb.mag
 load dartune_mvb -force
 
-# Every row uses the tail pitch. The switch row sits column on column over the
-# tails and the bus order in between puts each switch net above the tail net
-# under it, so no two drops of different nets share a column span. The load
-# rows and the top row are offset by half a pitch from their neighbours.
-set pitch 2.92
-set half 1.46
-array set y {
-    vtail -7.0 vss_low -7.6 hold_low -8.2
-    vss 7.2 vdd_hold 7.2 sp 7.8 sx 8.4 sn 9.0 vss_mid 9.6 dp 10.5 vss_switch 11.4 dn 12.3 vss_cover 13.2
-    vdd_low 26.8 dp_gate 27.7 vss_gate 28.6 dn_gate 29.5 vdd 30.4
-    vload 35.0 g3 35.6 g2 36.2 g1 36.8 g0 37.4
-    vdd_guard 38.0 dn_load 38.9 vdd_load 39.8 dp_load 40.7 vdd_cover 41.6
-    vload_top 46.2 g3_top 46.8 g2_top 47.4 g1_top 48.0 g0_top 48.6 vdd_top 49.2
-    vss_top 49.8 enb 50.4 edb 51.0 hold 51.6
-    trim3 57.4 trim2 58.0 trim1 58.6 trim0 59.2 en 59.8 ed 60.4 edb_top 61.0
+# hold delay capacitor at the bottom, its resistor standing at the right side
+set row(delay) [list [list CD mvb_cd ed vss {tab 5.0}]]
+
+# trim gate switches, enable inverter and hold driver
+set row(logic) [list \
+    [one MG3N mvb_n1 g3 trim3 vload] [one MG2N mvb_n1 g2 trim2 vload] \
+    [one MG1N mvb_n1 g1 trim1 vload] [one MG0N mvb_n1 g0 trim0 vload] \
+    [one MIN mvb_n05 enb en vss] [one MD1N mvb_n05 edb ed vss] [one MD2N mvb_n1 hold edb vss] \
+    [one MG3P mvb_p1 g3 trim3 vdd] [one MG2P mvb_p1 g2 trim2 vdd] \
+    [one MG1P mvb_p1 g1 trim1 vdd] [one MG0P mvb_p1 g0 trim0 vdd] \
+    [one MIP mvb_p1 enb en vdd] [one MD1P mvb_p1 edb ed vdd] [one MD2P mvb_p2 hold edb vdd]]
+
+# Loads mirrored about the middle, each side in one strip with the code
+# weights centred in it and a dummy at its outer end
+set gates {vload 8 g3 4 g2 2 g1 1 g0 1 g1 1 g2 2 g3 4 vload 8}
+set pattern ""
+set loadp {X {vdd vdd vdd}}
+set loadn {X {vdd vdd vdd}}
+set key 0
+foreach {gate count} $gates {
+    append pattern [string repeat $key $count]
+    dict set loadp $key [list dp $gate vdd]
+    dict set loadn $key [list dn $gate vdd]
+    incr key
 }
-set yswitch 19.8
-set yload1 32.6
-set yload2 43.8
-set ytop 54.4
+set row(loads) [list \
+    [strip LOADP mvb_pl vdd X$pattern $loadp] \
+    [strip LOADN mvb_pl dn ${pattern}X $loadn]]
 
-# Metal3 verticals, kept for the spacing check at the end
-set verticals {}
-
-proc add {net x} {
-    global xs
-    lappend xs($net) $x
+# Switches MS1 (A) and MS2 (B) as ABBA strips with dummies at the ends. The
+# clamps MC1 (A) and MC2 (B) sit in common centroid between the halves, where
+# both their gates and their drains meet the drain buses of the switch row.
+set nets {A {dp dn sp} B {dn dp sn}}
+set clampnets {A {dp dp vdd} B {dn dn vdd} X {vdd vdd vdd}}
+proc outer {fingers drain source} {
+    expr {$fingers % 2 ? $drain : $source}
 }
-
-proc vertical {bus x y1 y2} {
-    global verticals
-    set net [lindex [split $bus _] 0]
-    lappend verticals [list $net $x [expr {min($y1, $y2) - 0.13}] [expr {max($y1, $y2) + 0.13}]]
+if {[string index $clamppattern 0] eq "X"} {
+    set clamps [list [strip CLAMP mvb_pc vdd $clamppattern $clampnets]]
+} else {
+    set clamps [list [one DC1 mvb_pcd vdd vdd vdd] [strip CLAMP mvb_pc dp $clamppattern $clampnets] \
+        [one DC2 mvb_pcd vdd vdd vdd]]
 }
+set row(switch) [concat \
+    [list [one DS1 mvb_nd vss vss vss] \
+        [strip MS1A mvb_ns$switchleft sp [string repeat A $switchleft] $nets] \
+        [strip MS2A mvb_ns$switchleft sn [string repeat B $switchleft] $nets]] \
+    $clamps \
+    [list [strip MS2B mvb_ns$switchright [outer $switchright dn sn] [string repeat B $switchright] $nets] \
+        [strip MS1B mvb_ns$switchright [outer $switchright dp sp] [string repeat A $switchright] $nets] \
+        [one DS2 mvb_nd vss vss vss]]]
 
-# terminal to a bus, named by its key in y
-proc link {spots pin x0 y0 bus} {
-    global y
-    lassign [terminal $spots $pin $x0 $y0] x yt
-    set x [connect $spots $pin $x0 $y0 $y($bus)]
-    vertical $bus $x $yt $y($bus)
-    add $bus $x
+# tails MT1 (A) and MT2 (B) in common centroid, MHOLD beside them
+set tailnets {A {sp vtail vss} B {sn vtail vss} X {vss vss vss}}
+if {[string index $tailpattern 0] eq "X"} {
+    set tails [list [strip TAIL mvb_nt vss $tailpattern $tailnets]]
+} else {
+    set tails [list [one DT1 mvb_ntd vss vss vss] [strip TAIL mvb_nt sp $tailpattern $tailnets] \
+        [one DT2 mvb_ntd vss vss vss]]
 }
+set row(tail) [concat $tails [list [strip HOLD mvb_ph vdd [string repeat H [lindex $size(hold) 2]] {H {sn hold vdd}}]]]
 
-# The 0.5 um fingers (upside down) have D and S strips under the Metal2
-# minimum area and too close to a Metal2 gate pad. They are drawn without the
-# gate via: the gate leaves on Metal1 away from the channel, and each strip
-# gets a patch down to its bus with the drop at its far end.
-proc link_small {spots pin x0 y0 bus} {
-    global y
-    lassign [terminal $spots $pin $x0 $y0] x yt
-    if {$pin eq "G"} {
-        rect m1 [expr {$x - 0.13}] $yt [expr {$x + 0.13}] [expr {$yt + 0.3}]
-        set yt [expr {$yt + 0.245}]
-        via $x $yt m1 m2 0.13 0.2
-    } else {
-        rect m2 [expr {$x - 0.1}] [expr {$yt - 0.65}] [expr {$x + 0.1}] $yt
-        set yt [expr {$yt - 0.45}]
-    }
-    drop $x $yt $y($bus)
-    vertical $bus $x $yt $y($bus)
-    add $bus $x
+# timing capacitor halves, both plates leaving downwards
+set tab [expr {$size(timing) / 2.0 - 1.5}]
+set row(caps) [list \
+    [list CA mvb_ct sp sn [list tab -$tab down 1]] {gap 2.0} \
+    [list CB mvb_ct sn sp [list tab $tab down 1]]]
+
+set order {delay logic loads switch tail caps}
+
+# In the load and switch rows the rail contacts reach their guard ring on
+# Metal1 and each ring is strapped and tied at both ends above its strips,
+# since a drop beside every drain contact added about a third of the drain
+# wiring.
+set ringrows {loads switch}
+set jumpers {}
+
+# horizontal placement
+proc kind {cell} {
+    global cells
+    return [lindex [dict get $cells $cell] 0]
 }
-
-proc ring_tie {spots x0 y0 bus} {
-    global y
-    lassign [dict get $spots bbox] left
-    set xt [expr {$x0 + $left - 0.5}]
-    rect m1 [expr {$xt - 0.2}] [expr {$y0 - 0.3}] [expr {$x0 + $left + 0.46}] [expr {$y0 + 0.3}]
-    via $xt $y0 m1 m3 0.13 0.2
-    rect m3 [expr {$xt - 0.1}] [expr {min($y0, $y($bus)) - 0.15}] \
-        [expr {$xt + 0.1}] [expr {max($y0, $y($bus)) + 0.15}]
-    via $xt $y($bus) m3 m4
-    vertical $bus $xt $y0 $y($bus)
-    add $bus $xt
+proc spots {cell} {
+    global cells
+    return [lindex [dict get $cells $cell] 1]
 }
-
-# Metal3 between two buses of one net
-proc jumper {x bus1 bus2} {
-    global y
-    via $x $y($bus1) m3 m4
-    via $x $y($bus2) m3 m4
-    rect m3 [expr {$x - 0.1}] [expr {min($y($bus1), $y($bus2)) - 0.15}] \
-        [expr {$x + 0.1}] [expr {max($y($bus1), $y($bus2)) + 0.15}]
-    vertical $bus1 $x $y($bus1) $y($bus2)
-    add $bus1 $x
-    add $bus2 $x
-}
-
-# Metal5 through the buses of one net
-proc riser {x buses} {
-    global y
-    set ys {}
-    foreach bus $buses {
-        via $x $y($bus) m4 m5 0.13 0.2
-        add $bus $x
-        lappend ys $y($bus)
-    }
-    rect m5 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
-        [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+proc ismos {cell} {
+    expr {[kind $cell] in {nmos pmos}}
 }
 
-# spaced PMOS cells get their wells joined across the gaps
-proc well_gap {x1 x2 yc halfheight} {
-    rect nwell [expr {$x1 + 1.225}] [expr {$yc - $halfheight}] [expr {$x2 - 1.225}] [expr {$yc + $halfheight}]
-}
-
-proc abba {count} {
-    set order {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend order A B B A
-    }
-    return $order
-}
-
-# tail row: dummy, MT1/MT2 common centroid around MTX, dummy
-set tails [concat D [abba 3] X X X X [abba 3] D]
-array set taildrain {A sp B sn X sx}
-set column 0
-foreach kind $tails {
-    set x [expr {$column * $pitch}]
-    place T_$column mvb_tail $x 0
-    if {$kind eq "D"} {
-        link $tail D $x 0 vss
-        link $tail S $x 0 vss
-        link $tail G $x 0 vss_low
-    } else {
-        link $tail D $x 0 $taildrain($kind)
-        link $tail S $x 0 vss
-        link $tail G $x 0 vtail
-    }
-    incr column
-}
-ring_tie $tail 0 0 vss
-set xtailend [expr {($column - 1) * $pitch}]
-
-# switch row, upside down: dummy, MS1/MS2, dummy, MX1/MX2, dummy
-set switches [concat D [abba 5] D [abba 2] D]
-set column 0
-foreach kind $switches {
-    set x [expr {$column * $pitch}]
-    set cell [expr {$column > 21 ? "regen" : "switch"}]
-    set spots [set $cell]
-    place S_$column mvb_$cell $x $yswitch
-    switch $kind {
-        D {
-            link $spots D $x $yswitch vss_switch
-            link $spots S $x $yswitch vss_switch
-            link $spots G $x $yswitch vss_gate
+foreach r $order {
+    set placed {}
+    set x 0.0
+    set previous ""
+    set gap ""
+    set height 0.0
+    set caps 0
+    foreach item $row($r) {
+        if {[lindex $item 0] eq "gap"} {
+            set gap [lindex $item 1]
+            continue
         }
-        A {
-            link $spots D $x $yswitch dp
-            link $spots S $x $yswitch [expr {$cell eq "switch" ? "sp" : "sx"}]
-            link $spots G $x $yswitch dn_gate
-        }
-        B {
-            link $spots D $x $yswitch dn
-            link $spots S $x $yswitch [expr {$cell eq "switch" ? "sn" : "sx"}]
-            link $spots G $x $yswitch dp_gate
-        }
-    }
-    incr column
-}
-ring_tie $switch 0 $yswitch vss_switch
-
-# MHOLD beside the tail row, close to sn
-set xhold [expr {$xtailend + 4.8}]
-for {set k 0} {$k < 4} {incr k} {
-    set x [expr {$xhold + 2.45 * $k}]
-    place MHOLD_$k mvb_hold $x 0
-    link $hold D $x 0 sn
-    link $hold S $x 0 vdd_hold
-    link $hold G $x 0 hold_low
-}
-ring_tie $hold $xhold 0 vdd_hold
-set xholdend [expr {$xhold + 2.45 * 3}]
-
-# The sp bus runs as far as sn, which reaches MHOLD, so both see the same wire.
-add sp [tcl::mathfunc::max {*}$xs(sn)]
-
-# Load rows, upside down: each p/n pair sits mirrored about the row centre
-# and the upper row swaps the sides, so every pair shares its centroid.
-array set group {1 1 2 2 3 2 4 3 5 3 6 3 7 3 8 0 9 0 10 0 11 0 12 0 13 0 14 0 15 0}
-array set loadgate {0 vload 3 g3 2 g2 1 g1 00 g0}
-foreach row {1 2} {
-    set slot [lrepeat 33 D]
-    lset slot 16 [expr {$row == 1 ? "p00" : "n00"}]
-    for {set k 1} {$k <= 15} {incr k} {
-        set first [expr {($k + $row) % 2 ? "p" : "n"}]
-        set second [expr {$first eq "p" ? "n" : "p"}]
-        lset slot [expr {16 - $k}] $first$group($k)
-        lset slot [expr {16 + $k}] $second$group($k)
-    }
-    set slots($row) $slot
-}
-
-set suffix(1) ""
-set suffix(2) _load
-set drainsuffix(1) _gate
-set drainsuffix(2) _load
-set gatesuffix(1) ""
-set gatesuffix(2) _top
-foreach row {1 2} yrow [list $yload1 $yload2] offset [list $half 0.0] {
-    set column 0
-    foreach name $slots($row) {
-        set x [expr {$offset + $column * $pitch}]
-        set side [string index $name 0]
-        place L${row}_$column mvb_load $x $yrow
-        if {$column > 0} {
-            well_gap [expr {$x - $pitch}] $x $yrow 1.935
-        }
-        if {$name eq "D"} {
-            foreach pin {D S} {
-                link $load $pin $x $yrow vdd$suffix($row)
+        set cell [lindex $item 1]
+        lassign [dict get [spots $cell] bbox] bx0 by0 bx1 by1
+        if {$previous ne ""} {
+            if {$gap eq ""} {
+                set gap [expr {[ismos $cell] && [kind $cell] eq [kind $previous] ? 0.0 : 2.0}]
             }
-            link $load G $x $yrow [expr {$row == 1 ? "vdd_load" : "vdd_top"}]
-        } else {
-            set gate $loadgate([string range $name 1 end])
-            link $load D $x $yrow d$side$drainsuffix($row)
-            link $load S $x $yrow vdd$suffix($row)
-            link $load G $x $yrow $gate$gatesuffix($row)
-            lappend gatecolumns($gate) [list $column $x]
+            set x [expr {$x + $gap}]
         }
-        incr column
+        lappend placed [list $item [expr {$x - $bx0}]]
+        set x [expr {$x + $bx1 - $bx0}]
+        set height [expr {max($height, $by1 - $by0)}]
+        if {[kind $cell] eq "cmim"} {
+            set caps 1
+        }
+        set previous $cell
+        set gap ""
     }
-    ring_tie $load $offset $yrow vdd$suffix($row)
+    set shift [expr {round(-$x / 2.0 / 0.005) * 0.005}]
+    set list {}
+    foreach p $placed {
+        lassign $p item ox
+        lappend list [list $item [expr {$ox + $shift}]]
+    }
+    set members($r) $list
+    set rowheight($r) $height
+    set offset($r) [expr {$caps ? 2.4 : 1.0}]
 }
 
-# Gate nets of the lower load row rise through the gaps of the upper row.
-foreach gate {vload g3 g2 g1 g0} {
-    foreach entry $gatecolumns($gate) {
-        lassign $entry column x
-        if {$column >= 16 && $x > 45} {
-            jumper $x $gate ${gate}_top
+# drops, listed per channel
+foreach r $order {
+    foreach side {d u} {
+        set channels($r.$side) {}
+        set channelnets($r.$side) {}
+    }
+}
+proc add {channel net what} {
+    global channels channelnets
+    lappend channels($channel) [list $net $what]
+    if {![info exists channelnets($channel)] || $net ni $channelnets($channel)} {
+        lappend channelnets($channel) $net
+    }
+}
+
+# ring ties, one for each run of abutting MOS of one kind
+foreach r $order {
+    set run {}
+    set members($r) [concat $members($r) {{{END} 0}}]
+    foreach m $members($r) {
+        lassign $m item ox
+        set name [lindex $item 0]
+        set cell [lindex $item 1]
+        if {$name ne "END" && [ismos $cell]} {
+            lassign [dict get [spots $cell] bbox] bx0 by0 bx1 by1
+            if {[llength $run] && [kind $cell] eq [lindex $run 0] \
+                    && abs($ox + $bx0 - [lindex $run 2]) < 0.001 \
+                    && abs($by1 - $by0 - [lindex $run 3]) < 0.001} {
+                lset run 2 [expr {$ox + $bx1}]
+                continue
+            }
+        }
+        if {[llength $run]} {
+            lassign $run body x0 x1 height
+            add $r.d [expr {$body eq "nmos" ? "vss" : "vdd"}] [list tie $x0 $x1]
+            if {$r in $ringrows} {
+                add $r.u [expr {$body eq "nmos" ? "vss" : "vdd"}] [list toptie $x0 $x1 $height]
+            }
+            set run {}
+        }
+        if {$name eq "END"} {
+            break
+        }
+        if {[ismos $cell]} {
+            lassign [dict get [spots $cell] bbox] bx0 by0 bx1 by1
+            set run [list [kind $cell] [expr {$ox + $bx0}] [expr {$ox + $bx1}] [expr {$by1 - $by0}]]
+        }
+    }
+    set members($r) [lrange $members($r) 0 end-1]
+}
+
+# terminals
+foreach r $order {
+    foreach m $members($r) {
+        lassign $m item ox
+        lassign $item name cell
+        set nets [lrange $item 2 end]
+        switch [kind $cell] {
+            nmos - pmos {
+                lassign $nets contacts gates
+                set body [expr {[kind $cell] eq "nmos" ? "vss" : "vdd"}]
+                foreach net $contacts x [dict get [spots $cell] contacts] {
+                    if {$r in $ringrows && $net eq $body} {
+                        lappend jumpers [list $r $cell $x $ox]
+                    } else {
+                        add $r.u $net [list contact $cell $x $ox]
+                    }
+                }
+                # neighbouring gates of one net share a strap and a single drop
+                set run {}
+                set previous ""
+                foreach net [concat $gates END] x [concat [dict get [spots $cell] gates] 0] {
+                    if {$net ne $previous && [llength $run]} {
+                        add $r.d $previous [list gates $cell $run $ox]
+                        set run {}
+                    }
+                    lappend run $x
+                    set previous $net
+                }
+            }
+            rppd - rsil {
+                lassign $nets top bottom
+                add $r.u $top [list pin $cell R1 $ox]
+                add $r.d $bottom [list pin $cell R2 $ox]
+            }
+            cmim {
+                lassign $nets top bottom options
+                set flip [expr {[dict exists $options flip] ? [dict get $options flip] : 0}]
+                set tab [dict get $options tab]
+                if {[dict exists $options down]} {
+                    add $r.d $top [list topplate $cell $ox down]
+                    add $r.d $bottom [list plate $cell $ox $tab down]
+                } elseif {$flip} {
+                    add $r.u $bottom [list plate $cell $ox $tab up]
+                    add $r.d $top [list topplate $cell $ox down]
+                } else {
+                    add $r.u $top [list topplate $cell $ox up]
+                    add $r.d $bottom [list plate $cell $ox $tab down]
+                }
+            }
+        }
+    }
+}
+
+# Bus order away from each row. Each drain bus has a quiet or like-phase bus
+# on both sides.
+array set busorder {
+    loads.u {dp dn vdd}
+    switch.d {dn vss dp}
+    switch.u {dp vdd dn sp vss sn}
+    tail.u {vss sp vdd sn}
+    caps.d {sn sp}
+}
+set pairs {dp dn sp sn}
+foreach channel [array names channelnets] {
+    if {[info exists busorder($channel)]} {
+        set sorted [lmap net $busorder($channel) {expr {$net in $channelnets($channel) ? $net : [continue]}}]
+        foreach net $channelnets($channel) {
+            if {$net ni $sorted} {
+                lappend sorted $net
+            }
+        }
+        set channelnets($channel) $sorted
+    }
+}
+
+array set close {switch 1.0}
+# Vertical placement, the buses of the drain and plate channels at 1.5 um.
+# The load drains dp and dn lie on either side of the middle, so they share
+# one track and see the same neighbours.
+array set share {loads.u,dn dp}
+proc tracks {channel} {
+    global channelnets share
+    set count 0
+    foreach net $channelnets($channel) {
+        if {![info exists share($channel,$net)]} {
+            incr count
+        }
+    }
+    return $count
+}
+foreach r $order {
+    foreach side {d u} {
+        set pitch($r.$side) [expr {$r in {delay logic} ? 0.6 : 1.5}]
+    }
+    if {[info exists close($r)]} {
+        set pitch($r.u) $close($r)
+    }
+}
+set ybot 0.0
+set last ""
+foreach r $order {
+    set nd [tracks $r.d]
+    if {$last ne ""} {
+        set ybot [expr {$top + 1.2 + $offset($r) + $pitch($r.d) * ($nd - 1)}]
+    }
+    set rowbottom($r) $ybot
+    set rowtop($r) [expr {$ybot + $rowheight($r)}]
+    foreach side {d u} sign {-1 1} base [list $ybot $rowtop($r)] {
+        set k 0
+        foreach net $channelnets($r.$side) {
+            if {[info exists share($r.$side,$net)]} {
+                set busy($r.$side,$net) $busy($r.$side,$share($r.$side,$net))
+                continue
+            }
+            set busy($r.$side,$net) [expr {$base + $sign * ($offset($r) + $pitch($r.$side) * $k)}]
+            incr k
+        }
+    }
+    set top [expr {$rowtop($r) + $offset($r) + $pitch($r.u) * ([tracks $r.u] - 1)}]
+    set last $r
+}
+
+# Metal5 shapes that a join must keep clear of
+set obstacles {}
+proc obstacle {x0 y0 x1 y1} {
+    global obstacles
+    lappend obstacles [list $x0 $y0 $x1 $y1]
+}
+
+# cells
+foreach r $order {
+    foreach m $members($r) {
+        lassign $m item ox
+        lassign $item name cell
+        lassign [dict get [spots $cell] bbox] bx0 by0 bx1 by1
+        set oy [expr {$rowbottom($r) - $by0}]
+        if {[llength [dict get $cells $cell]] > 2} {
+            lassign [dict get $cells $cell] kind turned base orientation
+            box [um $ox] [um $oy] [um $ox] [um $oy]
+            getcell $base $orientation child 0 0 parent [um $ox] [um $oy]
+            identify $name
+        } else {
+            place $name $cell $ox $oy
+        }
+        if {[kind $cell] eq "rppd"} {
+            extblock [spots $cell] $ox $oy
+        }
+        if {[kind $cell] eq "cmim"} {
+            obstacle [expr {$ox + $bx0}] [expr {$oy + $by0}] [expr {$ox + $bx1}] [expr {$oy + $by1}]
+        }
+    }
+}
+
+# Metal1 from each ring-tied contact to the top of its ring
+foreach jumper $jumpers {
+    lassign $jumper r cell xc ox
+    set spots [spots $cell]
+    set oy [expr {$rowbottom($r) - [lindex [dict get $spots bbox] 1]}]
+    set y [expr {$oy + [dict get $spots cy] + max(0.0, [dict get $spots w] / 2.0 - 0.18)}]
+    set x [expr {$ox + $xc}]
+    rect m1 [expr {$x - 0.08}] $y [expr {$x + 0.08}] [expr {$oy + [lindex [dict get $spots bbox] 3] - 0.46}]
+}
+
+# drops
+foreach r $order {
+    foreach side {d u} {
+        set channel $r.$side
+        foreach drop $channels($channel) {
+            lassign $drop net what
+            set ybus $busy($channel,$net)
+            set type [lindex $what 0]
+            switch $type {
+                pin {
+                    lassign $what type cell pin ox
+                    lassign [dict get [spots $cell] bbox] bx0 by0
+                    set oy [expr {$rowbottom($r) - $by0}]
+                    lassign [terminal [spots $cell] $pin $ox $oy] x y
+                    if {[kind $cell] in {rsil rppd}} {
+                        rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                    }
+                    drop $x $y $ybus
+                    lappend xs($channel,$net) $x
+                }
+                gates {
+                    lassign $what type cell run ox
+                    set spots [spots $cell]
+                    set oy [expr {$rowbottom($r) - [lindex [dict get $spots bbox] 1]}]
+                    set yg [expr {$oy + [dict get $spots gy]}]
+                    foreach xg $run {
+                        set x [expr {$ox + $xg}]
+                        if {[dict get $spots viagate]} {
+                            set y [expr {$yg - 0.6}]
+                            rect m2 [expr {$x - 0.1}] [expr {$yg - 0.9}] [expr {$x + 0.1}] [expr {$yg + 0.145}]
+                        } else {
+                            set y [expr {$yg - 0.34}]
+                            rect m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.34}]
+                            via $x $y m1 m2
+                            rect m2 [expr {$x - 0.13}] [expr {$y - 0.66}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+                        }
+                    }
+                    set x0 [expr {$ox + [lindex $run 0]}]
+                    set x1 [expr {$ox + [lindex $run end]}]
+                    if {$x1 > $x0} {
+                        rect m2 [expr {$x0 - 0.13}] [expr {$y - 0.13}] [expr {$x1 + 0.13}] [expr {$y + 0.13}]
+                    }
+                    set x [expr {$ox + [lindex $run [expr {[llength $run] / 2}]]}]
+                    drop $x $y $ybus
+                    lappend xs($channel,$net) $x
+                }
+                contact {
+                    lassign $what type cell xc ox
+                    set spots [spots $cell]
+                    set oy [expr {$rowbottom($r) - [lindex [dict get $spots bbox] 1]}]
+                    set x [expr {$ox + $xc}]
+                    # via at the top of the strip, so the drops run short
+                    set y [expr {$oy + [dict get $spots cy] + max(0.0, [dict get $spots w] / 2.0 - 0.18)}]
+                    if {![dict get $spots metal2]} {
+                        via $x $y m1 m2
+                        rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+                    }
+                    rect m2 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.5}]
+                    drop $x $y $ybus
+                    lappend xs($channel,$net) $x
+                }
+                toptie {
+                    lassign $what type x0 x1 height
+                    set yt [expr {$rowbottom($r) + $height - 0.46}]
+                    rect m1 [expr {$x0 - 0.7}] [expr {$yt - 0.2}] [expr {$x1 + 0.7}] [expr {$yt + 0.08}]
+                    foreach xt [list [expr {$x0 - 0.5}] [expr {$x1 + 0.5}]] {
+                        via $xt $yt m1 m3 0.13 0.2
+                        rect m3 [expr {$xt - 0.1}] $yt [expr {$xt + 0.1}] [expr {$ybus + 0.15}]
+                        via $xt $ybus m3 m4
+                        lappend xs($channel,$net) $xt
+                    }
+                }
+                tie {
+                    lassign $what type x0 x1
+                    set xt [expr {$x0 - 0.5}]
+                    set yt [expr {$rowbottom($r) + 0.46}]
+                    rect m1 [expr {$xt - 0.2}] [expr {$yt - 0.08}] [expr {$x1 - 0.38}] [expr {$yt + 0.08}]
+                    via $xt $yt m1 m3 0.13 0.2
+                    rect m3 [expr {$xt - 0.1}] [expr {$ybus - 0.15}] [expr {$xt + 0.1}] $yt
+                    via $xt $ybus m3 m4
+                    lappend xs($channel,$net) $xt
+                }
+                plate {
+                    lassign $what type cell ox tab direction
+                    lassign [dict get [spots $cell] bbox] bx0 by0 bx1 by1
+                    set xt [expr {$ox + $tab}]
+                    if {$direction eq "up"} {
+                        set y0 [expr {$rowbottom($r) + $by1 - $by0 - 0.3}]
+                        set y1 [expr {$ybus + 0.15}]
+                    } else {
+                        set y0 [expr {$ybus - 0.15}]
+                        set y1 [expr {$rowbottom($r) + 0.3}]
+                    }
+                    rect m5 [expr {$xt - 0.3}] $y0 [expr {$xt + 0.3}] $y1
+                    obstacle [expr {$xt - 0.3}] $y0 [expr {$xt + 0.3}] $y1
+                    via $xt $ybus m4 m5
+                    lappend xs($channel,$net) $xt
+                }
+                topplate {
+                    lassign $what type cell ox direction
+                    lassign [dict get [spots $cell] bbox] bx0 by0
+                    set oy [expr {$rowbottom($r) - $by0}]
+                    if {$direction eq "up"} {
+                        set yv [expr {$rowtop($r) + 1.0}]
+                        rect metal6 [expr {$ox - 0.9}] $oy [expr {$ox + 0.9}] [expr {$yv + 0.9}]
+                    } else {
+                        set yv [expr {$rowbottom($r) - 1.0}]
+                        rect metal6 [expr {$ox - 0.9}] [expr {$yv - 0.9}] [expr {$ox + 0.9}] $oy
+                    }
+                    rect via5 [expr {$ox - 0.31}] [expr {$yv - 0.31}] [expr {$ox + 0.31}] [expr {$yv + 0.31}]
+                    rect m5 [expr {$ox - 0.6}] [expr {$yv - 0.6}] [expr {$ox + 0.6}] [expr {$yv + 0.6}]
+                    set y0 [expr {min($yv, $ybus) - 0.15}]
+                    set y1 [expr {max($yv, $ybus) + 0.15}]
+                    rect m5 [expr {$ox - 0.2}] $y0 [expr {$ox + 0.2}] $y1
+                    obstacle [expr {$ox - 0.6}] [expr {min($yv - 0.6, $y0)}] [expr {$ox + 0.6}] [expr {max($yv + 0.6, $y1)}]
+                    via $ox $ybus m4 m5
+                    lappend xs($channel,$net) $ox
+                }
+            }
+        }
+    }
+}
+
+# RD stands right of the rows from the logic row up, ed at its foot on the
+# logic row's gate channel and en coming down from its head on Metal5
+set xright 0.0
+foreach r $order {
+    foreach m $members($r) {
+        lassign $m item ox
+        set xright [expr {max($xright, $ox + [lindex [dict get [spots [lindex $item 1]] bbox] 2])}]
+    }
+}
+lassign [dict get [spots mvb_rd] bbox] bx0 by0
+set xrd [expr {$xright + 2.0 - $bx0}]
+set yrd [expr {$rowbottom(logic) - $by0}]
+place RD mvb_rd $xrd $yrd
+extblock [spots mvb_rd] $xrd $yrd
+lassign [terminal [spots mvb_rd] R2 $xrd $yrd] x y
+rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+drop $x $y $busy(logic.d,ed)
+lappend xs(logic.d,ed) $x
+lassign [terminal [spots mvb_rd] R1 $xrd $yrd] x y
+via $x $y m2 m5 0.13 0.2
+rect m5 [expr {$x - 0.15}] [expr {$busy(logic.d,en) - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+via $x $busy(logic.d,en) m4 m5 0.13 0.2
+lappend xs(logic.d,en) $x
+
+# joins between channels, the sensitive nets first
+set allnets {}
+foreach r $order {
+    foreach side {d u} {
+        foreach net $channelnets($r.$side) {
+            lappend where($net) $r.$side
+            if {$net ni $allnets} {
+                lappend allnets $net
+            }
+        }
+    }
+}
+set first {dp dn sp sn}
+set joins [concat $first [lmap net $allnets {expr {$net in $first ? [continue] : $net}}]]
+
+proc clear {x y0 y1} {
+    global obstacles
+    foreach o $obstacles {
+        lassign $o ox0 oy0 ox1 oy1
+        if {$x + 0.15 + 0.7 > $ox0 && $x - 0.15 - 0.7 < $ox1 && $y1 + 0.7 > $oy0 && $y0 - 0.7 < $oy1} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc span {net} {
+    global where xs busy
+    set all {}
+    set ys {}
+    foreach channel $where($net) {
+        lappend all {*}$xs($channel,$net)
+        lappend ys $busy($channel,$net)
+    }
+    set all [lsort -real $all]
+    return [list [lindex $all [expr {[llength $all] / 2}]] \
+        [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]]
+}
+
+proc joinnet {net xj} {
+    global where busy xs
+    lassign [span $net] centre y0 y1
+    rect m5 [expr {$xj - 0.15}] $y0 [expr {$xj + 0.15}] $y1
+    obstacle [expr {$xj - 0.15}] $y0 [expr {$xj + 0.15}] $y1
+    foreach channel $where($net) {
+        via $xj $busy($channel,$net) m4 m5
+        lappend xs($channel,$net) $xj
+    }
+    puts "join $net at $xj, [format %.1f [expr {$y1 - $y0}]] um"
+}
+
+# The two nets of a pair get mirrored joins, since the rows are mirrored about x = 0.
+foreach net $joins {
+    if {![info exists where($net)] || [llength $where($net)] < 2} {
+        continue
+    }
+    if {$net in $pairs && [lsearch $pairs $net] % 2 == 1} {
+        continue
+    }
+    lassign [span $net] centre y0 y1
+    set other ""
+    if {$net in $pairs} {
+        set other [lindex $pairs [expr {[lsearch $pairs $net] + 1}]]
+        lassign [span $other] centre1 z0 z1
+    }
+    for {set k 0} {$k < 4000} {incr k} {
+        set step [expr {($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.1}]
+        set xj [expr {round(($centre + $step) / 0.005) * 0.005}]
+        if {![clear $xj $y0 $y1]} {
+            continue
+        }
+        if {$other eq ""} {
+            break
+        }
+        if {abs($xj) > 0.6 && [clear [expr {-$xj}] $z0 $z1]} {
             break
         }
     }
-}
-
-# top row, upside down: trim gate switches and the enable and hold logic
-set top {
-    MG3N gaten g3_top trim3 vload_top
-    MG2N gaten g2_top trim2 vload_top
-    MG1N gaten g1_top trim1 vload_top
-    MG0N gaten g0_top trim0 vload_top
-    MIN small enb en vss_top
-    MD1N small edb ed vss_top
-    MD2N gaten hold edb_top vss_top
-    - - - - -
-    MG3P gatep g3_top trim3 vdd_top
-    MG2P gatep g2_top trim2 vdd_top
-    MG1P gatep g1_top trim1 vdd_top
-    MG0P gatep g0_top trim0 vdd_top
-    MIP gatep enb en vdd_top
-    MD1P gatep edb ed vdd_top
-    MD2P driver hold edb_top vdd_top
-}
-set column 0
-set previous ""
-foreach {name cell drain gate source} $top {
-    set x [expr {$half + $column * $pitch}]
-    incr column
-    if {$name eq "-"} {
-        set previous ""
-        continue
+    joinnet $net $xj
+    if {$other ne ""} {
+        joinnet $other [expr {-$xj}]
     }
-    set spots [set $cell]
-    place $name mvb_$cell $x $ytop
-    if {$cell eq "small"} {
-        link_small $spots D $x $ytop $drain
-        link_small $spots S $x $ytop $source
-        link_small $spots G $x $ytop $gate
-    } else {
-        link $spots D $x $ytop $drain
-        link $spots S $x $ytop $source
-        link $spots G $x $ytop $gate
+}
+
+# nets on one track must not meet
+foreach key [array names share] {
+    lassign [split $key ,] channel net
+    set other $share($key)
+    set a [lsort -real $xs($channel,$net)]
+    set b [lsort -real $xs($channel,$other)]
+    if {[lindex $a end] + 1.2 > [lindex $b 0] && [lindex $b end] + 1.2 > [lindex $a 0]} {
+        error "$net and $other overlap on their shared track in $channel"
     }
-    if {$previous eq ""} {
-        ring_tie $spots $x $ytop [expr {$cell in {gatep driver} ? "vdd_top" : "vss_top"}]
-    } elseif {$cell in {gatep driver}} {
-        well_gap [expr {$x - $pitch}] $x $ytop 1.835
-    }
-    set previous $name
-}
-jumper [expr {$half + 7 * $pitch}] edb edb_top
-
-# Timing capacitor: halves side by side over the tail row, mirrored, each
-# with its top plate leaving towards the centre and its bottom plate outwards.
-set xcentre [expr {14.5 * $pitch}]
-proc plate_top {xc yc x bus} {
-    global y
-    rect metal6 [expr {$x - 0.9}] [expr {$yc + 2.0}] [expr {$x + 0.9}] [expr {$y($bus) + 0.9}]
-    rect m5 [expr {$x - 0.6}] [expr {$y($bus) - 0.6}] [expr {$x + 0.6}] [expr {$y($bus) + 0.6}]
-    rect via5 [expr {$x - 0.31}] [expr {$y($bus) - 0.31}] [expr {$x + 0.31}] [expr {$y($bus) + 0.31}]
-    via $x $y($bus) m4 m5 0.13 0.2
-    add $bus $x
-}
-proc plate_bottom {ytab x bus} {
-    global y
-    rect m5 [expr {$x - 0.3}] [expr {min($ytab, $y($bus)) - 0.3}] [expr {$x + 0.3}] [expr {max($ytab, $y($bus)) + 0.3}]
-    via $x $y($bus) m4 m5 0.13 0.2
-    add $bus $x
-}
-set xa [expr {$xcentre - 6.6}]
-set xb [expr {$xcentre + 6.6}]
-place CA mvb_ct $xa 0
-place CB mvb_ct $xb 0
-plate_top $xa 0 [expr {$xa + 3.0}] sp
-plate_bottom 5.8 [expr {$xa - 3.5}] sn
-plate_top $xb 0 [expr {$xb - 3.0}] sn
-plate_bottom 5.8 [expr {$xb + 3.5}] sp
-
-# CD beside the top row, bottom plate to vss
-set xcd 56.0
-set ycd 59.7
-place CD mvb_cd $xcd $ycd
-set xed [expr {$xcd - 9.6}]
-rect metal6 [expr {$xed - 0.9}] [expr {$y(ed) - 0.9}] $xcd [expr {$y(ed) + 0.9}]
-rect m5 [expr {$xed - 0.6}] [expr {$y(ed) - 0.6}] [expr {$xed + 0.6}] [expr {$y(ed) + 0.6}]
-rect via5 [expr {$xed - 0.31}] [expr {$y(ed) - 0.31}] [expr {$xed + 0.31}] [expr {$y(ed) + 0.31}]
-via $xed $y(ed) m4 m5 0.13 0.2
-add ed $xed
-plate_bottom [expr {$ycd - 7.5}] [expr {$xcd + 4.0}] vss_top
-
-# RD across the top, en at its left end, ed at its right end
-set yrd 69.2
-set xrd -1.0
-set ory [expr {$yrd + 48.18}]
-place RD mvb_rd $xrd $ory
-extblock $delayres $xrd $ory
-link $delayres R2 $xrd $ory en
-link $delayres R1 $xrd $ory ed
-foreach pin {R1 R2} {
-    lassign [terminal $delayres $pin $xrd $ory] x yt
-    rect m2 [expr {$x - 0.3}] [expr {$yt - 0.15}] [expr {$x + 0.3}] [expr {$yt + 0.15}]
 }
 
-# joins on Metal5 at the sides
-set xleft -3.0
-set xright [expr {$xholdend + 2.0}]
-riser $xleft {dp dp_gate dp_load}
-riser [expr {$xleft - 1.2}] {dn dn_gate dn_load}
-riser [expr {$xleft - 2.4}] {vss_low vss vss_mid vss_switch vss_cover vss_gate vss_top}
-riser [expr {$xleft - 3.0}] {vdd_low vdd vdd_guard vdd_load vdd_cover vdd_top}
-riser $xright {dn dn_gate dn_load}
-riser [expr {$xright + 1.2}] {dp dp_gate dp_load}
-riser [expr {$xright + 2.4}] {vdd_hold vdd}
-riser [expr {$xright + 3.6}] {hold_low hold}
-
-# Each of dp and dn has a shield bus on both sides in every channel, so the
-# two see the same neighbours and no coupling to each other.
-foreach {shield buses} {
-    vss_mid {dp dn} vss_switch {dp dn} vss_cover {dp dn}
-    vdd_low {dp_gate dn_gate} vss_gate {dp_gate dn_gate} vdd {dp_gate dn_gate}
-    vdd_guard {dp_load dn_load} vdd_load {dp_load dn_load} vdd_cover {dp_load dn_load}
-} {
-    set ends {}
-    foreach bus $buses {
-        lappend ends {*}$xs($bus)
-    }
-    add $shield [tcl::mathfunc::max {*}$ends]
-}
-
-# no two verticals of different nets closer than the Metal3 pad spacing
-foreach a $verticals {
-    lassign $a net1 x1 low1 high1
-    foreach b $verticals {
-        lassign $b net2 x2 low2 high2
-        if {$net1 ne $net2 && abs($x1 - $x2) < 0.47 && $low1 < $high2 + 0.2 && $low2 < $high1 + 0.2} {
-            error "drops of $net1 and $net2 collide at x $x1, $x2"
+# buses and ports
+set ports {vdd vss vtail vload trim3 trim2 trim1 trim0 en sp sn}
+foreach r $order {
+    foreach side {d u} {
+        set channel $r.$side
+        foreach net $channelnets($channel) {
+            set low [tcl::mathfunc::min {*}$xs($channel,$net)]
+            bus $busy($channel,$net) $low [tcl::mathfunc::max {*}$xs($channel,$net)]
+            if {$net in $ports} {
+                pin $net $low $busy($channel,$net)
+                set ports [lsearch -all -inline -not -exact $ports $net]
+            }
         }
     }
 }
 
-set pins {vdd vss vtail vload trim3 trim2 trim1 trim0 en sp sn}
-foreach bus [array names xs] {
-    set low [tcl::mathfunc::min {*}$xs($bus)]
-    bus $y($bus) $low [tcl::mathfunc::max {*}$xs($bus)]
-    if {$bus in $pins} {
-        pin $bus $low $y($bus)
-    }
-}
 finish dartune_mvb
 quit -noprompt

@@ -1,189 +1,595 @@
 source [file join [file dirname [info script]] common.tcl]
 
-set switch [mos replica_sw nmos 10 0.13]
-set tail [mos replica_tail nmos 10 0.6]
-set load [mos replica_load pmos 0.6 0.13 1]
-set gaten [mos replica_gaten nmos 1 0.13 1]
-set gatep [mos replica_gatep pmos 1 0.13 1]
-set filter [device replica_rf rppd {w 1 l 8 bar 0 guard 0} {R1 R2}]
-set cap [device replica_cf cap_cmim {w 18 l 18} {C1 C2}]
+# Sizes as in xschem/generate/dartune_replica.tcl: finger width and length in
+# um, then fingers of each device
+set size(switch) {10 0.13 3}
+set size(tail) {10 0.6 10}
+set size(clamp) {5 0.13 4}
+set size(load) {0.6 0.13}
+set size(filtercap) 18
+set size(filterres) {1 8}
+
+# Rows of devices, bottom first. Each row has a channel above it (MOS drain and
+# source, resistor top, cap plate named first) and one below it (MOS gate, resistor
+# bottom, other plate, ring tie). A net in more than one channel is joined by a
+# Metal5 vertical placed near the middle of its drops, clear of the cap plates.
+# Matched devices share one diffusion, finger by finger, inside one guard ring.
+
+# Contacts stay on Metal1 with one Via1 at the strip top, as in the multivibrator.
+lassign $size(switch) width length count
+make rep_ns nmos $width $length $count 0 0
+make rep_nd nmos $width $length
+
+lassign $size(tail) width length count
+set tailpattern [string repeat T $count]
+if {$count % 2 == 0} {
+    set tailpattern X${tailpattern}X
+}
+make rep_nt nmos $width $length [string length $tailpattern] 100 0
+make rep_ntd nmos $width $length
+
+lassign $size(clamp) width length count
+make rep_pc pmos $width $length $count 0 0
+
+make rep_pl pmos {*}$size(load) 32 0 0
+make rep_pd pmos {*}$size(load) 1 100 0
+make rep_n1 nmos 1 0.13
+make rep_p1 pmos 1 0.13
+make rep_cf cmim $size(filtercap) $size(filtercap)
+make rep_rf rppd {*}$size(filterres)
 
 file delete -force dartune_replica.mag
 load dartune_replica -force
 
-# channels, with a free track on each side of vrep
-array set y {
-    en -7.0 vtail -7.6 vss_low -8.2 vload -13.9
-    rs 7.0 vss 7.6 vrep 8.5 vdd 9.4
-    vctl 13.4 g3 14.0 g2 14.6 g1 15.2 g0 15.8 vdd_high 16.4 vss_high 17.0
-    trim3 21.8 trim2 22.4 trim1 23.0 trim0 23.6
-}
-set yload 11.2
-set ygate 19.1
-set pitch 2.45
-set xvss -2.5
-set xvdd -3.1
+# vload filter at the bottom, the cap's top plate leaving downwards
+set row(filter) [list \
+    [list RF rep_rf vctl vload] {gap 2.0} \
+    [list CF rep_cf vload vdd [list tab [expr {$size(filtercap) / 2.0 - 1.5}] flip 1]]]
 
-proc add {net x} {
-    global xs
-    lappend xs($net) $x
+# trim gate switches
+set row(logic) [list \
+    [one MG3N rep_n1 g3 trim3 vctl] [one MG2N rep_n1 g2 trim2 vctl] \
+    [one MG1N rep_n1 g1 trim1 vctl] [one MG0N rep_n1 g0 trim0 vctl] \
+    [one MG3P rep_p1 g3 trim3 vdd] [one MG2P rep_p1 g2 trim2 vdd] \
+    [one MG1P rep_p1 g1 trim1 vdd] [one MG0P rep_p1 g0 trim0 vdd]]
+
+# Loads in one strip, code weights centred as on each mvb side, dummies at
+# both ends. The strip ends on vrep, so its right dummy stands apart.
+set gates {vctl 8 g3 4 g2 2 g1 1 g0 1 g1 1 g2 2 g3 4 vctl 8}
+set pattern ""
+set loads {X {vdd vdd vdd}}
+set key 0
+foreach {gate count} $gates {
+    append pattern [string repeat $key $count]
+    dict set loads $key [list vrep $gate vdd]
+    incr key
+}
+set row(loads) [list \
+    [strip LOAD rep_pl vdd X$pattern $loads] \
+    [one DL rep_pd vdd vdd vdd]]
+
+# switch MS between dummies, clamp MC beside it with its gates on the vrep
+# bus of the gate channel
+set row(switch) [list \
+    [one DS1 rep_nd vss vss vss] \
+    [strip MS rep_ns rs [string repeat S [lindex $size(switch) 2]] {S {vrep en rs}}] \
+    [one DS2 rep_nd vss vss vss] \
+    [strip CLAMP rep_pc vdd [string repeat C [lindex $size(clamp) 2]] {C {vrep vrep vdd}}]]
+
+# Tail MT with dummies at both ends. An odd count ends the strip on rs, so
+# its dummies then stand apart.
+set tailnets {T {rs vtail vss} X {vss vss vss}}
+if {[string index $tailpattern 0] eq "X"} {
+    set row(tail) [list [strip TAIL rep_nt vss $tailpattern $tailnets]]
+} else {
+    set row(tail) [list [one DT1 rep_ntd vss vss vss] [strip TAIL rep_nt vss $tailpattern $tailnets] \
+        [one DT2 rep_ntd vss vss vss]]
 }
 
-# The small load fingers have D and S strips under the Metal2 minimum area, so
-# each gets a patch toward its bus.
-proc patch {spots pin x0 y0 ybus} {
-    lassign [terminal $spots $pin $x0 $y0] x y
-    if {$ybus < $y} {
-        rect m2 [expr {$x - 0.1}] [expr {$y - 0.65}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    } else {
-        rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.65}]
-    }
+set order {filter logic loads switch tail}
+
+# In the load and switch rows the rail contacts reach their guard ring on
+# Metal1 and each ring is strapped and tied at both ends above its strips,
+# since a drop beside every drain contact added about a third of the drain
+# wiring.
+set ringrows {loads switch}
+set jumpers {}
+
+# horizontal placement
+proc kind {cell} {
+    global cells
+    return [lindex [dict get $cells $cell] 0]
+}
+proc spots {cell} {
+    global cells
+    return [lindex [dict get $cells $cell] 1]
+}
+proc ismos {cell} {
+    expr {[kind $cell] in {nmos pmos}}
 }
 
-proc ring_tie {spots x0 y0 ybus net} {
-    lassign [dict get $spots bbox] left
-    set xt [expr {$x0 + $left - 0.5}]
-    rect m1 [expr {$xt - 0.2}] [expr {$y0 - 0.3}] [expr {$x0 + $left + 0.46}] [expr {$y0 + 0.3}]
-    via $xt $y0 m1 m3 0.13 0.2
-    set low [expr {min($y0, $ybus) - 0.15}]
-    set high [expr {max($y0, $ybus) + 0.15}]
-    rect m3 [expr {$xt - 0.1}] $low [expr {$xt + 0.1}] $high
-    via $xt $ybus m3 m4
-    add $net $xt
-}
-
-# NMOS row: dummy, MS, MT and MTX, dummy
-set x 0.0
-place DN0 replica_sw $x 0
-foreach pin {D S} {
-    add vss [connect $switch $pin $x 0 $y(vss)]
-}
-add vss_low [connect $switch G $x 0 $y(vss_low)]
-ring_tie $switch $x 0 $y(vss) vss
-for {set k 0} {$k < 5} {incr k} {
-    set x [expr {$x + $pitch}]
-    place MS_$k replica_sw $x 0
-    add vrep [connect $switch D $x 0 $y(vrep)]
-    add rs [connect $switch S $x 0 $y(rs)]
-    add en [connect $switch G $x 0 $y(en)]
-}
-set x [expr {$x + 1.225 + 1.46}]
-for {set k 0} {$k < 14} {incr k} {
-    place MT_$k replica_tail $x 0
-    add rs [connect $tail D $x 0 $y(rs)]
-    add vss [connect $tail S $x 0 $y(vss)]
-    add vtail [connect $tail G $x 0 $y(vtail)]
-    set x [expr {$x + 2.92}]
-}
-place DN1 replica_tail $x 0
-foreach pin {D S} {
-    add vss [connect $tail $pin $x 0 $y(vss)]
-}
-add vss_low [connect $tail G $x 0 $y(vss_low)]
-set xright [expr {$x + 1.46}]
-
-# PMOS load row, upside down, common centroid by code weight
-set order {}
-for {set k 0} {$k < 31} {incr k} {
-    lappend order [list [expr {abs($k - 15)}] $k]
-}
-set names {}
-foreach {device count} {ML00 1 ML1 2 ML2 4 ML3 8 ML0 16} {
-    lappend names {*}[lrepeat $count $device]
-}
-set slot [lrepeat 31 ""]
-foreach entry [lsort -integer -index 0 $order] name $names {
-    lset slot [lindex $entry 1] $name
-}
-array set loadgate {ML0 vctl ML3 g3 ML2 g2 ML1 g1 ML00 g0}
-
-set x 0.0
-place DP0 replica_load $x $yload
-foreach pin {D S} {
-    patch $load $pin $x $yload $y(vdd)
-    add vdd [connect $load $pin $x $yload $y(vdd)]
-}
-add vdd_high [connect $load G $x $yload $y(vdd_high)]
-ring_tie $load $x $yload $y(vdd) vdd
-set index 0
-foreach name $slot {
-    set x [expr {$x + $pitch}]
-    place ${name}_$index replica_load $x $yload
-    patch $load D $x $yload $y(vrep)
-    add vrep [connect $load D $x $yload $y(vrep)]
-    patch $load S $x $yload $y(vdd)
-    add vdd [connect $load S $x $yload $y(vdd)]
-    add $loadgate($name) [connect $load G $x $yload $y($loadgate($name))]
-    incr index
-}
-set x [expr {$x + $pitch}]
-place DP1 replica_load $x $yload
-foreach pin {D S} {
-    patch $load $pin $x $yload $y(vdd)
-    add vdd [connect $load $pin $x $yload $y(vdd)]
-}
-add vdd_high [connect $load G $x $yload $y(vdd_high)]
-
-# Trim gate switches, upside down above the gate channel. They sit half a
-# pitch off the load fingers, so their drops miss the load gate drops.
-set x [expr {1.225 + 12 * $pitch}]
-foreach {kind cell spots source tie} [list \
-        N replica_gaten $gaten vctl vss_high \
-        P replica_gatep $gatep vdd_high vdd_high] {
-    set first 1
-    foreach bit {3 2 1 0} {
-        place MG${bit}$kind $cell $x $ygate
-        add g$bit [connect $spots D $x $ygate $y(g$bit)]
-        add $source [connect $spots S $x $ygate $y($source)]
-        add trim$bit [connect $spots G $x $ygate $y(trim$bit)]
-        if {$first} {
-            ring_tie $spots $x $ygate $y($tie) $tie
-            set first 0
+foreach r $order {
+    set placed {}
+    set x 0.0
+    set previous ""
+    set gap ""
+    set height 0.0
+    set caps 0
+    foreach item $row($r) {
+        if {[lindex $item 0] eq "gap"} {
+            set gap [lindex $item 1]
+            continue
         }
-        set x [expr {$x + $pitch}]
+        set cell [lindex $item 1]
+        lassign [dict get [spots $cell] bbox] bx0 by0 bx1 by1
+        if {$previous ne ""} {
+            if {$gap eq ""} {
+                set gap [expr {[ismos $cell] && [kind $cell] eq [kind $previous] ? 0.0 : 2.0}]
+            }
+            set x [expr {$x + $gap}]
+        }
+        lappend placed [list $item [expr {$x - $bx0}]]
+        set x [expr {$x + $bx1 - $bx0}]
+        set height [expr {max($height, $by1 - $by0)}]
+        if {[kind $cell] eq "cmim"} {
+            set caps 1
+        }
+        set previous $cell
+        set gap ""
     }
-    set x [expr {$x + $pitch}]
+    set shift [expr {round(-$x / 2.0 / 0.005) * 0.005}]
+    set list {}
+    foreach p $placed {
+        lassign $p item ox
+        lappend list [list $item [expr {$ox + $shift}]]
+    }
+    set members($r) $list
+    set rowheight($r) $height
+    set offset($r) [expr {$caps ? 2.4 : 1.0}]
 }
 
-# Filter resistor on a load-row cell boundary, so its rise to vctl misses the drops
-set xrf [expr {1.225 + 24 * $pitch}]
-place RF replica_rf $xrf 0
-extblock $filter $xrf 0
-add vctl [connect $filter R1 $xrf 0 $y(vctl)]
-add vload [connect $filter R2 $xrf 0 $y(vload)]
-
-# CF: top plate vload leaves downwards on TopMetal1, bottom plate to vdd
-set xcf [expr {$xrf + 1.5 + 9.6}]
-set ycf [expr {6.4 - 9.6}]
-place CF replica_cf $xcf $ycf
-rect metal6 [expr {$xcf - 0.9}] [expr {$y(vload) - 0.9}] [expr {$xcf + 0.9}] $ycf
-rect m5 [expr {$xcf - 0.6}] [expr {$y(vload) - 0.6}] [expr {$xcf + 0.6}] [expr {$y(vload) + 0.6}]
-rect via5 [expr {$xcf - 0.31}] [expr {$y(vload) - 0.31}] [expr {$xcf + 0.31}] [expr {$y(vload) + 0.31}]
-via $xcf $y(vload) m4 m5 0.13 0.2
-add vload $xcf
-set xtab [expr {$xcf + 8.0}]
-rect m5 [expr {$xtab - 0.3}] 6.0 [expr {$xtab + 0.3}] [expr {$y(vdd) + 0.3}]
-via $xtab $y(vdd) m4 m5 0.13 0.2
-add vdd $xtab
-
-# power joins on Metal5 at the left side
-foreach net {vss vss_low vss_high} {
-    via $xvss $y($net) m4 m5 0.13 0.2
-    add $net $xvss
-}
-rect m5 [expr {$xvss - 0.15}] [expr {$y(vss_low) - 0.15}] [expr {$xvss + 0.15}] [expr {$y(vss_high) + 0.15}]
-foreach net {vdd vdd_high} {
-    via $xvdd $y($net) m4 m5 0.13 0.2
-    add $net $xvdd
-}
-rect m5 [expr {$xvdd - 0.15}] [expr {$y(vdd) - 0.15}] [expr {$xvdd + 0.15}] [expr {$y(vdd_high) + 0.15}]
-
-foreach net [array names xs] {
-    set low [tcl::mathfunc::min {*}$xs($net)]
-    bus $y($net) $low [tcl::mathfunc::max {*}$xs($net)]
-    if {$net ni {rs vss_low vss_high vdd_high g3 g2 g1 g0}} {
-        pin $net $low $y($net)
+# drops, listed per channel
+foreach r $order {
+    foreach side {d u} {
+        set channels($r.$side) {}
+        set channelnets($r.$side) {}
     }
 }
+proc add {channel net what} {
+    global channels channelnets
+    lappend channels($channel) [list $net $what]
+    if {![info exists channelnets($channel)] || $net ni $channelnets($channel)} {
+        lappend channelnets($channel) $net
+    }
+}
+
+# ring ties, one for each run of abutting MOS of one kind
+foreach r $order {
+    set run {}
+    set members($r) [concat $members($r) {{{END} 0}}]
+    foreach m $members($r) {
+        lassign $m item ox
+        set name [lindex $item 0]
+        set cell [lindex $item 1]
+        if {$name ne "END" && [ismos $cell]} {
+            lassign [dict get [spots $cell] bbox] bx0 by0 bx1 by1
+            if {[llength $run] && [kind $cell] eq [lindex $run 0] \
+                    && abs($ox + $bx0 - [lindex $run 2]) < 0.001 \
+                    && abs($by1 - $by0 - [lindex $run 3]) < 0.001} {
+                lset run 2 [expr {$ox + $bx1}]
+                continue
+            }
+        }
+        if {[llength $run]} {
+            lassign $run body x0 x1 height
+            add $r.d [expr {$body eq "nmos" ? "vss" : "vdd"}] [list tie $x0 $x1]
+            if {$r in $ringrows} {
+                add $r.u [expr {$body eq "nmos" ? "vss" : "vdd"}] [list toptie $x0 $x1 $height]
+            }
+            set run {}
+        }
+        if {$name eq "END"} {
+            break
+        }
+        if {[ismos $cell]} {
+            lassign [dict get [spots $cell] bbox] bx0 by0 bx1 by1
+            set run [list [kind $cell] [expr {$ox + $bx0}] [expr {$ox + $bx1}] [expr {$by1 - $by0}]]
+        }
+    }
+    set members($r) [lrange $members($r) 0 end-1]
+}
+
+# terminals
+foreach r $order {
+    foreach m $members($r) {
+        lassign $m item ox
+        lassign $item name cell
+        set nets [lrange $item 2 end]
+        switch [kind $cell] {
+            nmos - pmos {
+                lassign $nets contacts gates
+                set body [expr {[kind $cell] eq "nmos" ? "vss" : "vdd"}]
+                foreach net $contacts x [dict get [spots $cell] contacts] {
+                    if {$r in $ringrows && $net eq $body} {
+                        lappend jumpers [list $r $cell $x $ox]
+                    } else {
+                        add $r.u $net [list contact $cell $x $ox]
+                    }
+                }
+                # neighbouring gates of one net share a strap and a single drop
+                set run {}
+                set previous ""
+                foreach net [concat $gates END] x [concat [dict get [spots $cell] gates] 0] {
+                    if {$net ne $previous && [llength $run]} {
+                        add $r.d $previous [list gates $cell $run $ox]
+                        set run {}
+                    }
+                    lappend run $x
+                    set previous $net
+                }
+            }
+            rppd - rsil {
+                lassign $nets top bottom
+                add $r.u $top [list pin $cell R1 $ox]
+                add $r.d $bottom [list pin $cell R2 $ox]
+            }
+            cmim {
+                lassign $nets top bottom options
+                set flip [expr {[dict exists $options flip] ? [dict get $options flip] : 0}]
+                set tab [dict get $options tab]
+                if {[dict exists $options down]} {
+                    add $r.d $top [list topplate $cell $ox down]
+                    add $r.d $bottom [list plate $cell $ox $tab down]
+                } elseif {$flip} {
+                    add $r.u $bottom [list plate $cell $ox $tab up]
+                    add $r.d $top [list topplate $cell $ox down]
+                } else {
+                    add $r.u $top [list topplate $cell $ox up]
+                    add $r.d $bottom [list plate $cell $ox $tab down]
+                }
+            }
+        }
+    }
+}
+
+# bus order away from each row
+array set busorder {
+    loads.u {vrep vdd}
+    switch.u {vrep vdd rs vss}
+    tail.u {rs vss}
+}
+set pairs {}
+foreach channel [array names channelnets] {
+    if {[info exists busorder($channel)]} {
+        set sorted [lmap net $busorder($channel) {expr {$net in $channelnets($channel) ? $net : [continue]}}]
+        foreach net $channelnets($channel) {
+            if {$net ni $sorted} {
+                lappend sorted $net
+            }
+        }
+        set channelnets($channel) $sorted
+    }
+}
+
+array set close {switch 1.0}
+# vertical placement, the buses of the signal channels at 1.5 um
+array set share {}
+proc tracks {channel} {
+    global channelnets share
+    set count 0
+    foreach net $channelnets($channel) {
+        if {![info exists share($channel,$net)]} {
+            incr count
+        }
+    }
+    return $count
+}
+foreach r $order {
+    foreach side {d u} {
+        set pitch($r.$side) [expr {$r in {filter logic} ? 0.6 : 1.5}]
+    }
+    if {[info exists close($r)]} {
+        set pitch($r.u) $close($r)
+    }
+}
+set ybot 0.0
+set last ""
+foreach r $order {
+    set nd [tracks $r.d]
+    if {$last ne ""} {
+        set ybot [expr {$top + 1.2 + $offset($r) + $pitch($r.d) * ($nd - 1)}]
+    }
+    set rowbottom($r) $ybot
+    set rowtop($r) [expr {$ybot + $rowheight($r)}]
+    foreach side {d u} sign {-1 1} base [list $ybot $rowtop($r)] {
+        set k 0
+        foreach net $channelnets($r.$side) {
+            if {[info exists share($r.$side,$net)]} {
+                set busy($r.$side,$net) $busy($r.$side,$share($r.$side,$net))
+                continue
+            }
+            set busy($r.$side,$net) [expr {$base + $sign * ($offset($r) + $pitch($r.$side) * $k)}]
+            incr k
+        }
+    }
+    set top [expr {$rowtop($r) + $offset($r) + $pitch($r.u) * ([tracks $r.u] - 1)}]
+    set last $r
+}
+
+# Metal5 shapes that a join must keep clear of
+set obstacles {}
+proc obstacle {x0 y0 x1 y1} {
+    global obstacles
+    lappend obstacles [list $x0 $y0 $x1 $y1]
+}
+
+# cells
+foreach r $order {
+    foreach m $members($r) {
+        lassign $m item ox
+        lassign $item name cell
+        lassign [dict get [spots $cell] bbox] bx0 by0 bx1 by1
+        set oy [expr {$rowbottom($r) - $by0}]
+        if {[llength [dict get $cells $cell]] > 2} {
+            lassign [dict get $cells $cell] kind turned base orientation
+            box [um $ox] [um $oy] [um $ox] [um $oy]
+            getcell $base $orientation child 0 0 parent [um $ox] [um $oy]
+            identify $name
+        } else {
+            place $name $cell $ox $oy
+        }
+        if {[kind $cell] eq "rppd"} {
+            extblock [spots $cell] $ox $oy
+        }
+        if {[kind $cell] eq "cmim"} {
+            obstacle [expr {$ox + $bx0}] [expr {$oy + $by0}] [expr {$ox + $bx1}] [expr {$oy + $by1}]
+        }
+    }
+}
+
+# Metal1 from each ring-tied contact to the top of its ring
+foreach jumper $jumpers {
+    lassign $jumper r cell xc ox
+    set spots [spots $cell]
+    set oy [expr {$rowbottom($r) - [lindex [dict get $spots bbox] 1]}]
+    set y [expr {$oy + [dict get $spots cy] + max(0.0, [dict get $spots w] / 2.0 - 0.18)}]
+    set x [expr {$ox + $xc}]
+    rect m1 [expr {$x - 0.08}] $y [expr {$x + 0.08}] [expr {$oy + [lindex [dict get $spots bbox] 3] - 0.46}]
+}
+
+# drops
+foreach r $order {
+    foreach side {d u} {
+        set channel $r.$side
+        foreach drop $channels($channel) {
+            lassign $drop net what
+            set ybus $busy($channel,$net)
+            set type [lindex $what 0]
+            switch $type {
+                pin {
+                    lassign $what type cell pin ox
+                    lassign [dict get [spots $cell] bbox] bx0 by0
+                    set oy [expr {$rowbottom($r) - $by0}]
+                    lassign [terminal [spots $cell] $pin $ox $oy] x y
+                    if {[kind $cell] in {rsil rppd}} {
+                        rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                    }
+                    drop $x $y $ybus
+                    lappend xs($channel,$net) $x
+                }
+                gates {
+                    lassign $what type cell run ox
+                    set spots [spots $cell]
+                    set oy [expr {$rowbottom($r) - [lindex [dict get $spots bbox] 1]}]
+                    set yg [expr {$oy + [dict get $spots gy]}]
+                    foreach xg $run {
+                        set x [expr {$ox + $xg}]
+                        if {[dict get $spots viagate]} {
+                            set y [expr {$yg - 0.6}]
+                            rect m2 [expr {$x - 0.1}] [expr {$yg - 0.9}] [expr {$x + 0.1}] [expr {$yg + 0.145}]
+                        } else {
+                            set y [expr {$yg - 0.34}]
+                            rect m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.34}]
+                            via $x $y m1 m2
+                            rect m2 [expr {$x - 0.13}] [expr {$y - 0.66}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+                        }
+                    }
+                    set x0 [expr {$ox + [lindex $run 0]}]
+                    set x1 [expr {$ox + [lindex $run end]}]
+                    if {$x1 > $x0} {
+                        rect m2 [expr {$x0 - 0.13}] [expr {$y - 0.13}] [expr {$x1 + 0.13}] [expr {$y + 0.13}]
+                    }
+                    set x [expr {$ox + [lindex $run [expr {[llength $run] / 2}]]}]
+                    drop $x $y $ybus
+                    lappend xs($channel,$net) $x
+                }
+                contact {
+                    lassign $what type cell xc ox
+                    set spots [spots $cell]
+                    set oy [expr {$rowbottom($r) - [lindex [dict get $spots bbox] 1]}]
+                    set x [expr {$ox + $xc}]
+                    # via at the top of the strip, so the drops run short
+                    set y [expr {$oy + [dict get $spots cy] + max(0.0, [dict get $spots w] / 2.0 - 0.18)}]
+                    if {![dict get $spots metal2]} {
+                        via $x $y m1 m2
+                        rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+                    }
+                    rect m2 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.5}]
+                    drop $x $y $ybus
+                    lappend xs($channel,$net) $x
+                }
+                toptie {
+                    lassign $what type x0 x1 height
+                    set yt [expr {$rowbottom($r) + $height - 0.46}]
+                    rect m1 [expr {$x0 - 0.7}] [expr {$yt - 0.2}] [expr {$x1 + 0.7}] [expr {$yt + 0.08}]
+                    foreach xt [list [expr {$x0 - 0.5}] [expr {$x1 + 0.5}]] {
+                        via $xt $yt m1 m3 0.13 0.2
+                        rect m3 [expr {$xt - 0.1}] $yt [expr {$xt + 0.1}] [expr {$ybus + 0.15}]
+                        via $xt $ybus m3 m4
+                        lappend xs($channel,$net) $xt
+                    }
+                }
+                tie {
+                    lassign $what type x0 x1
+                    set xt [expr {$x0 - 0.5}]
+                    set yt [expr {$rowbottom($r) + 0.46}]
+                    rect m1 [expr {$xt - 0.2}] [expr {$yt - 0.08}] [expr {$x1 - 0.38}] [expr {$yt + 0.08}]
+                    via $xt $yt m1 m3 0.13 0.2
+                    rect m3 [expr {$xt - 0.1}] [expr {$ybus - 0.15}] [expr {$xt + 0.1}] $yt
+                    via $xt $ybus m3 m4
+                    lappend xs($channel,$net) $xt
+                }
+                plate {
+                    lassign $what type cell ox tab direction
+                    lassign [dict get [spots $cell] bbox] bx0 by0 bx1 by1
+                    set xt [expr {$ox + $tab}]
+                    if {$direction eq "up"} {
+                        set y0 [expr {$rowbottom($r) + $by1 - $by0 - 0.3}]
+                        set y1 [expr {$ybus + 0.15}]
+                    } else {
+                        set y0 [expr {$ybus - 0.15}]
+                        set y1 [expr {$rowbottom($r) + 0.3}]
+                    }
+                    rect m5 [expr {$xt - 0.3}] $y0 [expr {$xt + 0.3}] $y1
+                    obstacle [expr {$xt - 0.3}] $y0 [expr {$xt + 0.3}] $y1
+                    via $xt $ybus m4 m5
+                    lappend xs($channel,$net) $xt
+                }
+                topplate {
+                    lassign $what type cell ox direction
+                    lassign [dict get [spots $cell] bbox] bx0 by0
+                    set oy [expr {$rowbottom($r) - $by0}]
+                    if {$direction eq "up"} {
+                        set yv [expr {$rowtop($r) + 1.0}]
+                        rect metal6 [expr {$ox - 0.9}] $oy [expr {$ox + 0.9}] [expr {$yv + 0.9}]
+                    } else {
+                        set yv [expr {$rowbottom($r) - 1.0}]
+                        rect metal6 [expr {$ox - 0.9}] [expr {$yv - 0.9}] [expr {$ox + 0.9}] $oy
+                    }
+                    rect via5 [expr {$ox - 0.31}] [expr {$yv - 0.31}] [expr {$ox + 0.31}] [expr {$yv + 0.31}]
+                    rect m5 [expr {$ox - 0.6}] [expr {$yv - 0.6}] [expr {$ox + 0.6}] [expr {$yv + 0.6}]
+                    set y0 [expr {min($yv, $ybus) - 0.15}]
+                    set y1 [expr {max($yv, $ybus) + 0.15}]
+                    rect m5 [expr {$ox - 0.2}] $y0 [expr {$ox + 0.2}] $y1
+                    obstacle [expr {$ox - 0.6}] [expr {min($yv - 0.6, $y0)}] [expr {$ox + 0.6}] [expr {max($yv + 0.6, $y1)}]
+                    via $ox $ybus m4 m5
+                    lappend xs($channel,$net) $ox
+                }
+            }
+        }
+    }
+}
+
+# joins between channels, the sensitive nets first
+set allnets {}
+foreach r $order {
+    foreach side {d u} {
+        foreach net $channelnets($r.$side) {
+            lappend where($net) $r.$side
+            if {$net ni $allnets} {
+                lappend allnets $net
+            }
+        }
+    }
+}
+set first {vrep rs vctl}
+set joins [concat $first [lmap net $allnets {expr {$net in $first ? [continue] : $net}}]]
+
+proc clear {x y0 y1} {
+    global obstacles
+    foreach o $obstacles {
+        lassign $o ox0 oy0 ox1 oy1
+        if {$x + 0.15 + 0.7 > $ox0 && $x - 0.15 - 0.7 < $ox1 && $y1 + 0.7 > $oy0 && $y0 - 0.7 < $oy1} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc span {net} {
+    global where xs busy
+    set all {}
+    set ys {}
+    foreach channel $where($net) {
+        lappend all {*}$xs($channel,$net)
+        lappend ys $busy($channel,$net)
+    }
+    set all [lsort -real $all]
+    return [list [lindex $all [expr {[llength $all] / 2}]] \
+        [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]]
+}
+
+proc joinnet {net xj} {
+    global where busy xs
+    lassign [span $net] centre y0 y1
+    rect m5 [expr {$xj - 0.15}] $y0 [expr {$xj + 0.15}] $y1
+    obstacle [expr {$xj - 0.15}] $y0 [expr {$xj + 0.15}] $y1
+    foreach channel $where($net) {
+        via $xj $busy($channel,$net) m4 m5
+        lappend xs($channel,$net) $xj
+    }
+    puts "join $net at $xj, [format %.1f [expr {$y1 - $y0}]] um"
+}
+
+# The two nets of a pair get mirrored joins, since the rows are mirrored about x = 0.
+foreach net $joins {
+    if {![info exists where($net)] || [llength $where($net)] < 2} {
+        continue
+    }
+    if {$net in $pairs && [lsearch $pairs $net] % 2 == 1} {
+        continue
+    }
+    lassign [span $net] centre y0 y1
+    set other ""
+    if {$net in $pairs} {
+        set other [lindex $pairs [expr {[lsearch $pairs $net] + 1}]]
+        lassign [span $other] centre1 z0 z1
+    }
+    for {set k 0} {$k < 4000} {incr k} {
+        set step [expr {($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.1}]
+        set xj [expr {round(($centre + $step) / 0.005) * 0.005}]
+        if {![clear $xj $y0 $y1]} {
+            continue
+        }
+        if {$other eq ""} {
+            break
+        }
+        if {abs($xj) > 0.6 && [clear [expr {-$xj}] $z0 $z1]} {
+            break
+        }
+    }
+    joinnet $net $xj
+    if {$other ne ""} {
+        joinnet $other [expr {-$xj}]
+    }
+}
+
+# nets on one track must not meet
+foreach key [array names share] {
+    lassign [split $key ,] channel net
+    set other $share($key)
+    set a [lsort -real $xs($channel,$net)]
+    set b [lsort -real $xs($channel,$other)]
+    if {[lindex $a end] + 1.2 > [lindex $b 0] && [lindex $b end] + 1.2 > [lindex $a 0]} {
+        error "$net and $other overlap on their shared track in $channel"
+    }
+}
+
+# buses and ports
+set ports {vdd vss vtail vctl vrep trim3 trim2 trim1 trim0 en vload}
+foreach r $order {
+    foreach side {d u} {
+        set channel $r.$side
+        foreach net $channelnets($channel) {
+            set low [tcl::mathfunc::min {*}$xs($channel,$net)]
+            bus $busy($channel,$net) $low [tcl::mathfunc::max {*}$xs($channel,$net)]
+            if {$net in $ports} {
+                pin $net $low $busy($channel,$net)
+                set ports [lsearch -all -inline -not -exact $ports $net]
+            }
+        }
+    }
+}
+
 finish dartune_replica
 quit -noprompt

@@ -120,11 +120,12 @@ C {lab_pin.sym} 940 480 0 0 {name=l76 lab=nd2}
 C {lab_pin.sym} 980 510 0 1 {name=l77 lab=nb}
 C {lab_pin.sym} 980 480 0 1 {name=l78 lab=vdd}
 T {output stage reference} 920 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=MBB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=MBB l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 1 {name=l79 lab=nb}
 C {lab_pin.sym} 1180 480 0 0 {name=l80 lab=nb}
 C {lab_pin.sym} 1220 510 0 1 {name=l81 lab=nbs}
 C {lab_pin.sym} 1220 480 0 1 {name=l82 lab=vss}
+T {sets the output stage at 36 times its current, for the power at 5.0 GHz} 1160 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 480 0 0 {name=MSB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 450 0 1 {name=l83 lab=nbs}
 C {lab_pin.sym} 1420 480 0 0 {name=l84 lab=en}

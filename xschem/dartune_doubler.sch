@@ -112,10 +112,10 @@ C {lab_pin.sym} -20 480 0 0 {name=l66 lab=vgp}
 C {lab_pin.sym} 20 510 0 1 {name=l67 lab=sr}
 C {lab_pin.sym} 20 480 0 1 {name=l68 lab=vss}
 T {density of the second preamp pair} -40 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 240 480 0 0 {name=RS w=1e-6 l=2.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 240 480 0 0 {name=RS w=1e-6 l=2.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 450 0 0 {name=l69 lab=sr}
 C {lab_pin.sym} 240 510 0 0 {name=l70 lab=rb}
-T {710 ohm, puts the tail drains near 0.37 V} 200 530 0 0 0.2 0.2 {}
+T {770 ohm, puts the tail drains near 0.40 V for the cell tail headroom at full drive} 200 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 480 0 0 {name=MSR l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 450 0 1 {name=l71 lab=rb}
 C {lab_pin.sym} 460 480 0 0 {name=l72 lab=en}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 1460 690 0 1 {name=l111 lab=o1p}
 C {lab_pin.sym} 1420 720 0 0 {name=l112 lab=in}
 C {lab_pin.sym} 1460 750 0 1 {name=l113 lab=s0}
 C {lab_pin.sym} 1460 720 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 720 0 0 {name=M12 l=0.26u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 720 0 0 {name=M12 l=0.26u w=60u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 690 0 1 {name=l115 lab=s0}
 C {lab_pin.sym} 1660 720 0 0 {name=l116 lab=ntp}
 C {lab_pin.sym} 1700 750 0 1 {name=l117 lab=vss}
@@ -191,11 +191,11 @@ T {720 ohm, gain near 1.7 at 2.5 GHz} -40 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 240 960 0 0 {name=R11 w=2e-6 l=5.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 930 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 240 990 0 0 {name=l122 lab=o1p}
-C {sg13g2_pr/cap_cmim.sym} 480 960 0 0 {name=C10 model=cap_cmim w=14.2e-6 l=14.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 960 0 0 {name=C10 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 930 0 0 {name=l123 lab=o1n}
 C {lab_pin.sym} 480 990 0 0 {name=l124 lab=jp}
-T {0.3 pF, removes the first pair's offset} 440 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 960 0 0 {name=C11 model=cap_cmim w=14.2e-6 l=14.2e-6 m=1 spiceprefix=X}
+T {0.5 pF, removes the first pair's offset and passes 0.8 of o1n to the second pair's gates} 440 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 960 0 0 {name=C11 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 930 0 0 {name=l125 lab=o1p}
 C {lab_pin.sym} 720 990 0 0 {name=l126 lab=jn}
 C {sg13g2_pr/rppd.sym} 960 960 0 0 {name=R12 w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -210,23 +210,23 @@ C {lab_pin.sym} 1460 930 0 1 {name=l131 lab=on}
 C {lab_pin.sym} 1420 960 0 0 {name=l132 lab=jp}
 C {lab_pin.sym} 1460 990 0 1 {name=l133 lab=sa}
 C {lab_pin.sym} 1460 960 0 1 {name=l134 lab=vss}
-T {second preamp pair, 0.75 mA a side} 1400 1010 0 0 0.2 0.2 {}
+T {second preamp pair, 1.0 mA a side} 1400 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 960 0 0 {name=M8 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 930 0 1 {name=l135 lab=op}
 C {lab_pin.sym} 1660 960 0 0 {name=l136 lab=jn}
 C {lab_pin.sym} 1700 990 0 1 {name=l137 lab=sa}
 C {lab_pin.sym} 1700 960 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M9 l=0.26u w=87u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M9 l=0.26u w=116u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l139 lab=sa}
 C {lab_pin.sym} -20 1200 0 0 {name=l140 lab=ntp}
 C {lab_pin.sym} 20 1230 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l142 lab=vss}
-T {second preamp tail 1.5 mA} -40 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 240 1200 0 0 {name=RPA w=2e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {second preamp tail 2.0 mA, it sets the drive at the cell gates} -40 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 240 1200 0 0 {name=RPA w=2e-6 l=4.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 1170 0 0 {name=l143 lab=vdd}
 C {lab_pin.sym} 240 1230 0 0 {name=l144 lab=on}
-T {810 ohm, plate to cell gate gain near 2.2} 200 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 480 1200 0 0 {name=RPB w=2e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {610 ohm, the op and on pole above 1.5 GHz with the drawn gate wiring} 200 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 480 1200 0 0 {name=RPB w=2e-6 l=4.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 1170 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 480 1230 0 0 {name=l146 lab=op}
 C {sg13g2_pr/cap_cmim.sym} 720 1200 0 0 {name=CCP model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
@@ -236,11 +236,11 @@ T {0.5 pF, 5x the cell gate} 680 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 1200 0 0 {name=CCN model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 1170 0 0 {name=l149 lab=on}
 C {lab_pin.sym} 960 1230 0 0 {name=l150 lab=gn}
-C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RBP w=1e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RBP w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1170 0 0 {name=l151 lab=vg}
 C {lab_pin.sym} 1200 1230 0 0 {name=l152 lab=gp}
-T {1.2k gate bias} 1160 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1440 1200 0 0 {name=RBN w=1e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2.4k gate bias, lighter on the drive at the cell gates} 1160 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 1200 0 0 {name=RBN w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 1170 0 0 {name=l153 lab=vg}
 C {lab_pin.sym} 1440 1230 0 0 {name=l154 lab=gn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1200 0 0 {name=M1 l=0.13u w=88u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -267,13 +267,13 @@ C {lab_pin.sym} 460 1440 0 0 {name=l168 lab=gn}
 C {lab_pin.sym} 500 1470 0 1 {name=l169 lab=s2}
 C {lab_pin.sym} 500 1440 0 1 {name=l170 lab=vss}
 T {large} 440 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1440 0 0 {name=M5 l=0.75u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1440 0 0 {name=M5 l=0.75u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1410 0 1 {name=l171 lab=s1}
 C {lab_pin.sym} 700 1440 0 0 {name=l172 lab=nt}
 C {lab_pin.sym} 740 1470 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} 740 1440 0 1 {name=l174 lab=vss}
 T {about 0.7 mA, 60 um2 for matching} 680 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1440 0 0 {name=M6 l=0.75u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1440 0 0 {name=M6 l=0.75u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1410 0 1 {name=l175 lab=s2}
 C {lab_pin.sym} 940 1440 0 0 {name=l176 lab=nt}
 C {lab_pin.sym} 980 1470 0 1 {name=l177 lab=vss}

@@ -29,7 +29,7 @@ nmos MBA na na nas 2u 0.13u 1
 nmos MSA nas en vss 4u 0.13u 1 "opens the diode while en is low"
 cmim CNA na vss 18e-6 18e-6 "0.5 pF, holds na at 2f"
 pmos MPB nb nd2 vdd 10u 0.5u 2 "output stage reference"
-nmos MBB nb nb nbs 2u 0.13u 1
+nmos MBB nb nb nbs 2.2u 0.13u 1 "sets the output stage at 36 times its current, for the power at 5.0 GHz"
 nmos MSB nbs en vss 4u 0.13u 1
 pmos MPUG pg en vdd 1u 0.13u 1 "holds the coupled gates at vdd while en is low"
 pmos MPUO og en vdd 1u 0.13u 1

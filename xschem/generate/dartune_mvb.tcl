@@ -12,15 +12,12 @@ port ipin en
 port iopin sp
 port iopin sn
 
-nmos MS1 dp dn sp 100u 0.13u 10 "gm at balance sets the loop gain that starts the flip"
-nmos MS2 dn dp sn 100u 0.13u 10
-nmos MT1 sp vtail vss 120u 0.6u 12 "72 um2 each, estimated sigma(dI/I) 0.6%"
-nmos MT2 sn vtail vss 120u 0.6u 12
-nmos MX1 dp dn sx 20u 0.13u 4 "regeneration pair, -gm at the drains keeps balance unstable"
-nmos MX2 dn dp sx 20u 0.13u 4
-nmos MTX sx vtail vss 40u 0.6u 4 "a third of a tail, so -gm follows code and vtune"
-cmim CA sp sn 11e-6 11e-6 "timing capacitor, half A"
-cmim CB sn sp 11e-6 11e-6 "half B, plates swapped"
+nmos MS1 dp dn sp 60u 0.13u 6 "wider adds more drain capacitance than gm"
+nmos MS2 dn dp sn 60u 0.13u 6
+nmos MT1 sp vtail vss 170u 0.6u 17 "102 um2 each, sigma(dI/I) under 0.6%"
+nmos MT2 sn vtail vss 170u 0.6u 17
+cmim CA sp sn 9e-6 9e-6 "timing capacitor, half A, 9 um for f_c 2.0 GHz at code 12 and vtune 0.6 V"
+cmim CB sn sp 9e-6 9e-6 "half B, plates swapped"
 pmos MLp0 dp vload vdd 19.2u 0.13u 16 "1.2 um unit fingers, narrow to stay nearer triode"
 pmos MLp3 dp g3 vdd 9.6u 0.13u 8
 pmos MLp2 dp g2 vdd 4.8u 0.13u 4
@@ -31,6 +28,8 @@ pmos MLn3 dn g3 vdd 9.6u 0.13u 8
 pmos MLn2 dn g2 vdd 4.8u 0.13u 4
 pmos MLn1 dn g1 vdd 2.4u 0.13u 2
 pmos MLn00 dn g0 vdd 1.2u 0.13u 1
+pmos MC1 dp dp vdd 40u 0.13u 8 "swing clamp, conducts from about |V_TP| below vdd"
+pmos MC2 dn dn vdd 40u 0.13u 8
 nmos MG3N g3 trim3 vload 1u 0.13u 1 "passes vload"
 pmos MG3P g3 trim3 vdd 1u 0.13u 1 "parks unused fingers at vdd"
 nmos MG2N g2 trim2 vload 1u 0.13u 1
