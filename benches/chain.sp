@@ -30,6 +30,10 @@ rload load 0 50
 
 .control
 set num_threads=1
+
+* The windows are read to 1%; reltol 1e-3 moves their frequencies by 0.1% and
+* halves the run against the configuration's 1e-4.
+option reltol=1e-3
 save v(load) v(cal_done) v(trim3) v(trim2) v(trim1) v(trim0)
 * keep only the last 90 ns, which hold every window of the figures
 tran 2p 490n 400n 5p

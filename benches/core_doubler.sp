@@ -40,8 +40,11 @@ let om = 2*pi*2.0e9
 let vd = v(dbl)
 let h2 = 2*sqrt(mean(vd*cos(2*om*t))^2 + mean(vd*sin(2*om*t))^2)
 let h1 = 2*sqrt(mean(vd*cos(om*t))^2 + mean(vd*sin(om*t))^2)
+let h3 = 2*sqrt(mean(vd*cos(3*om*t))^2 + mean(vd*sin(3*om*t))^2)
 let dbl_2f_mv = 1000*h2
 let dbl_1f_mv = 1000*h1
-print dbl_2f_mv dbl_1f_mv
+let dbl_3f_mv = 1000*h3
+let sup_db = 20*log10(h2/max(h1, h3))
+print dbl_2f_mv dbl_1f_mv dbl_3f_mv sup_db
 .endc
 .end

@@ -1,11 +1,11 @@
-dartune core start-up, trim step and tail headroom
+dartune core start-up, trim and vtune steps, tail headroom
 .include $ROOT/spice/dartune_core.spice
 
-.param vt=0.2 b3=0 b2=0 b1=0 b0=0 b0next=1 tstep=45n
+.param vt=0.2 b3=0 b2=0 b1=0 b0=0 b0next=1 tstep=45n vtnext=0.2 tvstep=1u
 
 * supply, tuning input, enable and trim
 vdd vdd 0 {vdd}
-vtn vtn 0 {vt}
+vtn vtn 0 pwl(0 {vt} {tvstep} {vt} {tvstep+1n} {vtnext})
 rtn vtn vtune 1k
 ven enn 0 pulse({vdd} 0 2n 50p 50p 1u 2u)
 xien en enn vdd 0 sg13g2_inv_1
@@ -21,6 +21,16 @@ xi0 trim0 t0r vdd 0 sg13g2_inv_1
 * vtoi and core, with the buffer and prescaler inputs on dbl
 xv vdd 0 vtune trim3 trim2 trim1 trim0 en vtail vswref vbias dartune_vtoi
 xcore vdd 0 vtail vswref vbias trim3 trim2 trim1 trim0 en dbl dartune_core
+
+* Tail replicas: each copies its tail's gate and drain voltage, so its operating point
+* gives the tail's V_DS - V_DSsat with the extracted multivibrator as well. The size must
+* follow MT1 and MT2.
+xrt1 rt1 vtail 0 0 sg13_lv_nmos w=170u l=0.6u ng=17 m=1
+ert1 rt1s 0 xcore.sp 0 1
+vrt1 rt1s rt1 0
+xrt2 rt2 vtail 0 0 sg13_lv_nmos w=170u l=0.6u ng=17 m=1
+ert2 rt2s 0 xcore.sn 0 1
+vrt2 rt2s rt2 0
 cbuf dbl 0 10f
 cpre dbl 0 5f
 
@@ -161,7 +171,7 @@ alterparam b1 = 1
 alterparam b0 = 1
 alterparam b0next = 1
 reset
-save v(xcore.sp) v(xcore.sn) @n.xcore.xmvb.xmt1.nsg13_lv_nmos[vsat] @n.xcore.xmvb.xmt2.nsg13_lv_nmos[vsat]
+save v(xcore.sp) v(xcore.sn) @n.xrt1.nsg13_lv_nmos[vsat] @n.xrt2.nsg13_lv_nmos[vsat]
 tran 2p 24n 0 2p
 let vc = v(xcore.sp) - v(xcore.sn)
 let t1 = -1
@@ -170,8 +180,8 @@ meas tran t1 when vc=0 rise=1 from=19n
 meas tran t2 when vc=0 rise=2 from=19n
 let tail_headroom_v = -1
 if t2 > t1
-  meas tran h1 min @n.xcore.xmvb.xmt1.nsg13_lv_nmos[vsat] from=$&t1 to=$&t2
-  meas tran h2 min @n.xcore.xmvb.xmt2.nsg13_lv_nmos[vsat] from=$&t1 to=$&t2
+  meas tran h1 min @n.xrt1.nsg13_lv_nmos[vsat] from=$&t1 to=$&t2
+  meas tran h2 min @n.xrt2.nsg13_lv_nmos[vsat] from=$&t1 to=$&t2
   let tail_headroom_v = h1
   if h2 < h1
     let tail_headroom_v = h2
@@ -182,6 +192,63 @@ else
   set failed = 1
 end
 print tail_headroom_v
+
+* vtune steps from 0.6 V in 1 ns at code 8: the smallest plate swing in the 20 ns after the
+* step, over the swing settled at the new vtune. The 4.5 ns window holds a whole period down
+* to the slowest corner.
+set vnlist = ( 0.2 1.0 )
+set step_swing = 999
+foreach k 1 2
+  alterparam vt = 0.6
+  alterparam vtnext = $vnlist[$k]
+  alterparam tvstep = 30n
+  alterparam b3 = 1
+  alterparam b2 = 0
+  alterparam b1 = 0
+  alterparam b0 = 0
+  alterparam b0next = 0
+  reset
+  save v(xcore.sp) v(xcore.sn)
+  tran 4p 66n 0 4p
+  let vc = v(xcore.sp) - v(xcore.sn)
+  meas tran before max vc from=25.5n to=30n
+  meas tran settled max vc from=58n to=66n
+  let lowest = 999
+  let tw = 31n
+  while tw < 51n
+    let tend = tw + 4.5n
+    meas tran pw max vc from=$&tw to=$&tend
+    if pw < lowest
+      let lowest = pw
+    end
+    let tw = tw + 0.5n
+  end
+  let ratio = lowest/settled
+  echo "vtune step 0.6 to $vnlist[$k] V at code 8: swing before $&before V, lowest $&lowest V, settled $&settled V, ratio $&ratio"
+
+  * A ratio between two dead swings means nothing, so both ends must run.
+  if before < 0.02
+    echo "vtune step 0.6 to $vnlist[$k] V: no oscillation before the step"
+    let ratio = 0
+    set failed = 1
+  end
+  if settled < 0.02
+    echo "vtune step 0.6 to $vnlist[$k] V: no oscillation at the new vtune"
+    let ratio = 0
+    set failed = 1
+  end
+  if ratio < $step_swing
+    set step_swing = "$&ratio"
+  end
+end
+* a swing under a tenth of its settled value is taken as a stopped core
+if $step_swing < 0.1
+  echo "startup: the core stopped after a vtune step"
+  set failed = 1
+end
+alterparam tvstep = 1u
+let step_swing = $step_swing
+print step_swing
 
 if $failed > 0
   echo "startup: a measure failed"
