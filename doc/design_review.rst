@@ -162,32 +162,39 @@ items are also rows of signoff/pending, and doc/failures.md keeps the attempts.
        ff_hot at every code, stops for about 20 ns after a fast vtune step at tt, and
        its swing is not the replica's V_sw.
      - serious
-     - Open. One attempt (series rppd in the load units, narrower switches, a larger
-       timing capacitor) reached a margin of 1.07 to 1.35 against the 1.5 aimed for,
-       and lost the steady tone at ss_cold, so it did not go into the design. The
-       drawn multivibrator carries about 190 fF of wiring on each drain, and with
-       it the core does not oscillate even at tt (core_osc in signoff/core.toml).
-       The next step is a higher load resistance with a swing clamp held by a
-       replica of the clamp (V1), sized for the drawn drain capacitance.
-     - loop or startup printing the loop-gain margin at both ends of code and vtune
-       at every corner (not built yet); startup; chain at every corner
+     - Loop gain fixed on the extracted layout by the third attempt, the clamp
+       load of V1 with plain PMOS diodes and a replica at 1.18 times the
+       balanced density: the margin is at least 1.5 at every corner and both
+       ends of code and vtune, and the core runs at ff_hot. The first two
+       attempts reached margins of 1.07 to 1.35 and 0.96 to 1.65 and did not go
+       into the design. Still open: the swing is not V_sw (C1), the tails lose
+       their headroom at code 15 and vtune 1.0 V (C3), and after a fast vtune
+       step the swing dips to a fraction of its settled value before it
+       recovers. The figures are in README.md.
+     - loop prints the balanced-copy margin at both ends of code and vtune at every
+       corner; startup prints the swing after a fast vtune step (step_swing); chain
+       at every corner
    * - F2
      - The tail current spreads 2.7 times from ss to ff against a trim span of 1.94,
        so calibration cannot reach 4.0 GHz at ss_cold, and the trim legs keep only
        0.13 V there.
      - serious
-     - Open. A common-gate tuning input with its mid-point from an I_B R drop
-       removed the V_GS from the tuning current in the F1 attempt, but the follower
-       still lifts xt to about 0.93 V at ss_cold.
+     - Open. A common-gate tuning input (first F1 attempt) and an OTA that forces
+       vtune across an rppd (second attempt) each took the V_GS out of the tuning
+       current, and the second brought f_c at code 8 and 0.6 V to 2.29, 2.31 and
+       2.72 GHz at tt, ss_cold and ff_hot, but neither went into the design (F1, W1).
+       The clamp-load core kept the open-loop V-to-I, and its f_c at code 8 and
+       0.6 V is 0.86, 1.72 and 2.66 GHz at ss_cold, tt and ff_hot (C2).
      - chain at every corner; a code sweep at vtune 0.6 V (not built yet)
    * - F3
      - The self-biased inverter chain of the prescaler cannot work at 1.08 V and
        -20 C, and its dividers fail at 6 GHz there.
      - serious
-     - Open. A CML front end with common-source gain stages divided only up to
-       4.0 GHz at tt and not at ss_cold, and a 70 mV hold-off offset that stops the
-       dividers with a still input also swallows a 50 mV input. The first cut stays
-       in the design.
+     - Fixed on the schematic by the third attempt: nine CML stages on four bias
+       lines with an offset loop, and a 13 mV hold-off at stage 5. From 50 mV peak
+       every clk_div period is right up to 6.9, 6.05 and 7.7 GHz at tt, ss_cold and
+       ff_hot, with no edge from a still input. Under mismatch four of ten samples
+       give edges with the input still, and ss 1.08 V 85 C misses 6.05 GHz.
      - the prescaler bench at every corner up to that corner's top frequency
    * - F4
      - 36 mV at ss_cold, and 19.2 mA at tt. The buffer's (VDD - V_GS)/R bias drops
@@ -195,18 +202,21 @@ items are also rows of signoff/pending, and doc/failures.md keeps the attempts.
      - serious
      - The doubler and buffer take their bias from constant-gm references, and a
        second preamp stage lifts the cell drive. With a 180 mV plate triangle the
-       doubler bench gives at least 92 mV into 50 ohm at 5.0 GHz at every corner.
-       Doubler and buffer draw 12.7 mA at tt, more than the 8.5 mA aimed for.
+       doubler bench gave at least 92 mV into 50 ohm at 5.0 GHz at every corner
+       from the schematic. Drawn and resized, the extracted doubler gives 74.0 to
+       95.4 mV there, and doubler and buffer draw 13.4 to 13.6 mA at tt, more than
+       the 8.5 mA aimed for.
      - harm.amp_min_mv at every corner; harm.power_5g0_mw at tt; the doubler bench
        prints each block's current
    * - F5
      - About 11 dB more suppression is needed under mismatch: the 1st harmonic over
        the 2nd goes as 2.6 V_os/A.
      - serious
-     - Open. The larger drive did not improve the worst of ten samples at 5.0 GHz
-       (17.2 dB). Growing the small devices in L breaks the width ratio of 11. The
-       preamp's own offsets, which turn into even-order drive distortion, are the
-       next suspect.
+     - Open. The larger drive did not improve the worst of ten samples at 5.0 GHz.
+       Growing the small devices in L breaks the width ratio of 11. The redrawn
+       doubler gives 25.2 to 43.1 dB of suppression at dbl over ten samples of
+       core_doubler at tt. The preamp's own offsets, which turn into even-order
+       drive distortion, are the next suspect.
      - harm_3g1_mismatch and harm_5g0_mismatch (10 samples); make mismatch100
    * - F6
      - Figures were measured where their names did not say: harm's "5.0 GHz"
@@ -222,17 +232,23 @@ items are also rows of signoff/pending, and doc/failures.md keeps the attempts.
      - Start-up was shown only at code 0 and vtune 0.2 V, and the doubler's gate bias
        took 22.8 ns to settle.
      - minor
-     - Partly fixed. The doubler holds its coupled gates at vdd while off, which
-       brings the gate bias to 17.9 to 20.4 ns. Start-up at code 15 and vtune 1.0 V
-       is not yet in the startup bench.
+     - Open. The doubler holds its coupled gates at vdd while off, but the redrawn
+       doubler's larger couplings and bias resistors bring its gate bias to 24 to
+       27 ns. A second attempt (a diode return and timed straps) settled in 11.6 to
+       11.9 ns but cost 5 to 18% of the 2f and did not go into the design
+       (doc/failures.md). The startup bench times the start at code 0 and vtune
+       0.2 V only. At code 15 and vtune 1.0 V it only needs the core running by
+       19 ns, and it now steps vtune from 0.6 V to 0.2 and 1.0 V at code 8.
      - startup at every corner; the doubler bench's settling figure
    * - F8
      - The doubler preamp tail had 8 mV of V_DS - V_DSsat at ss_cold, the cell tails
        36 mV.
      - minor
-     - Fixed in the doubler: 53.5 mV for the first preamp tail, 59.8 mV for the
-       cell tails at ss_cold (doubler bench). The multivibrator tails are printed by
-       startup.
+     - Open. The redrawn doubler keeps 64.3 and 83.6 mV on its preamp tails at
+       ss_cold but 46.1 mV on its cell tails (doubler bench, extracted). An 830 ohm
+       RS gave 52.8 mV and the diode return of the second F7 attempt 106.8 mV, each
+       at a cost in output, and neither is in the design. The multivibrator tails
+       are printed by startup.
      - the doubler bench and startup at ss_cold
 
 Review of the revised architecture
@@ -299,3 +315,148 @@ kept only faults with a failing case.
      - minor
      - The multivibrator keeps its first-cut tails, and power is held to the limit by the doubler and buffer currents.
      - harm.power_5g0_mw at tt, and each block's current printed by harm
+
+Review of the second oscillator attempt
+---------------------------------------
+
+The second attempt at F1 and F2 changed the V-to-I from the plan's open-loop input to an OTA
+that forces a quarter of vtune across a 5 kohm rppd, dropped the follower on the tail diode,
+raised V_sw, added a start-up pulse, and made the replica a quarter-width copy on half a tail.
+Because the open-loop V-to-I is part of the architecture, the changed plan was read again by
+schematic runs at the corners and crossings before it went further. The findings below have a
+failing case each; the attempt itself is recorded in doc/failures.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix direction
+     - covered by
+   * - W1
+     - The tuning range at a fixed code is too small. At code 8, f(1.0)/f(0.6) is 1.31,
+       1.30 and 1.31 at tt, ss_cold and ff_hot, against 1.45 in the plan. The OTA's DC
+       loop gain is only 8.6 to 20 dB, and the tail diode's 6.3 um fingers against the
+       tails' 15 um fingers give a mirror ratio of 16.4 to 21.7 instead of 14.3.
+     - serious
+     - An OTA gain of 40 dB or more, the tail diode drawn from the tails' fingers at
+       their V_DS, then a tuning law steeper than proportional.
+     - a tuning sweep at the calibrated code at every corner; chain.f_high_ghz
+   * - W2
+     - The replica loop runs out of range at slow corners. At ss_cold, code 0 and vtune
+       1.0 V, vctl is at the rail and vrep sits 29 mV under vswref, because the tails
+       carry more current than drawn (W1).
+     - serious
+     - Restore the drawn tail current, then size the load units for vctl at least
+       0.1 V above vss at ss_cold, code 0 and vtune 1.0 V.
+     - loop, printing vctl and vrep - vswref at both ends of code and vtune
+   * - W3
+     - V_sw no longer tracks the tail current, so the frequency follows the supply:
+       at tt, code 8 and vtune 0.6 V, f_c moves by -2.5 GHz/V of vdd at the output,
+       about 60% of the tuning gain.
+     - serious
+     - Take the tail scale and the swing from one current again, or give I_B supply
+       rejection.
+     - a pushing line at vdd +-60 mV in the model bench
+   * - W4
+     - The enable step couples 13 to 22 mV into the divided tuning node, which decays
+       with a 13 ns pole, so the tail current is still 3.6 to 4.6% high when the first
+       counting window starts.
+     - minor
+     - Filter after the OTA, or hold its output biased while en is low.
+     - startup, the frequency error over the first window; chain.cal_err_pct
+   * - W5
+     - The new tuning path adds about 190 nV/sqrt(Hz) at vtune, -65 dBc/Hz at 1 MHz
+       from 4.0 GHz on its own.
+     - minor
+     - Sense more signal across the resistor and degenerate the mirrors.
+     - pn, with the tuning path as its own line
+   * - W6
+     - The replica's 0.55 um load fingers against the core's 2.2 um carry 0.976 to 1.084
+       of the core's current density, so the core's drop misses V_sw by up to 8%.
+     - minor
+     - Draw the replica units with the core's finger width.
+     - loop, the R1 figures at both ends of vtune
+
+The same runs found the OTA loop stable at every corner (83 to 104 degrees), the tuning input
+near 77 kohm, the calibration point and its reach sound, and the bias path within 1% of a one-code
+step in 2.2 to 3.0 ns. Mismatch, power, the chain and extracted netlists were not part of this
+review.
+
+Review of the clamp-load core
+-----------------------------
+
+The third attempt at F1 replaced the regeneration pair with PMOS diode clamps on the drains and
+ran the replica at 1.18 times the balanced current density. It was read again after it had been
+sized and drawn, before it went into the design, with the extracted multivibrator, replica and
+doubler in a scratch deck at codes 0, 8 and 15 and at the three corners (a 42 ns transient,
+measured from 34 to 42 ns). The currents and headroom below come from schematic-sized copies of
+one clamp, the loads and one tail, driven with the voltages of that transient, so they are
+quasi-static estimates. The loop, startup, chain, harm and pn benches were not part of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix direction and state
+     - covered by
+   * - C1
+     - Neither the replica nor the clamp sets the swing. The on-side drop is 1.20 to
+       2.02 times V_sw, and the plate peak stays at 0.28 to 0.35 V while V_sw goes from
+       0.300 V at ss_cold to 0.435 V at ff_hot. The replica at 0.59 of the on-side
+       density only sets the load gate, and the clamp follows |V_TP|: it carries 13 to
+       15% of the on-side current at ss_cold and 21 to 52% at ff_hot.
+     - serious
+     - Reference the clamp to V_sw, for example through a clamp gate that a replica of
+       the clamp holds at V_sw, or run the replica at the on-side density with its
+       clamp. Open.
+     - loop, the R1 ratios at three tail currents
+   * - C2
+     - No output in band at ss_cold. Code 15 at vtune 1.0 V gives f_c 1.43 GHz, so
+       2.85 GHz out. f_c at code 8 and 0.6 V is 0.86, 1.72 and 2.66 GHz at ss_cold, tt
+       and ff_hot, a spread of 3.1 against a trim span of 1.94.
+     - serious
+     - C1 first, then a code sweep at 0.6 V at each corner, and a trim span of about
+       2.8 if the spread stays. Open, with F2.
+     - chain at every corner
+   * - C3
+     - The tails leave saturation: V_DS - V_DSsat is -0.060 V at ss_cold, code 8 and
+       0.6 V, -0.106 V at ss_cold, code 15 and 1.0 V, and -0.072 V at ff_hot, code 15
+       and 1.0 V. At ss_cold the on-side drop may be at most about 0.45 V, and it is
+       0.58 to 0.61 V.
+     - serious
+     - Hold the on-side drop under about 0.45 V at ss_cold (with C1), or shorten the
+       tails' V_DSsat. Open.
+     - startup.tail_headroom_v at every corner
+   * - C4
+     - Two bench figures read 0 without an error on the extracted cells, since the
+       extracted devices are named X0, X1 and so on: the startup bench's tail headroom
+       and the loop bench's replica load bias.
+     - serious
+     - Fixed before the attempt went in: both benches read replica devices driven by
+       voltage copies of the gate and drain.
+     - startup, loop
+   * - C5
+     - Supply pushing: 5% more vdd moves f_c at code 8 and 0.6 V by 4.8% at tt and 12.1%
+       at ss_cold, since V_sw follows vdd by 7.4% and 21% and C1 keeps the swing from
+       following it.
+     - minor
+     - With C1. Open.
+     - not yet in a bench
+   * - C6
+     - The plate drive is 0.33 to 0.35 V at tt and ss_cold, above the 320 mV that the
+       doubler was characterised for.
+     - minor
+     - With C1. Open.
+     - the doubler bench at 320 mV drive; harm
+
+The same runs found the replica loop holding vrep within 1.5 mV of vswref everywhere but at
+ss_cold and code 0 (10 mV at 42 ns), the core oscillating at all nine points with a steady peak,
+the off-side drain within 56 mV of vdd, f_c at tt matching the capacitor's sizing, and the
+extracted multivibrator matching its schematic in LVS. Clamp mismatch was estimated at a few mV
+only. Tail headroom at tt and pushing at ff_hot were not checked.

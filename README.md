@@ -1,6 +1,6 @@
 # dartune
 
-dartune is an inductorless VCO hard macro for the transmitter of an FM-UWB radio, in IHP SG13G2 with 1.2 V sg13_lv devices. A source-coupled relaxation multivibrator runs near 2 GHz, and an unbalanced MOS Gilbert cell doubles it into the 3.1 to 5.0 GHz band. The doubler is a squarer driven by the triangle on the multivibrator's timing capacitor, so its output carries the 2nd harmonic and cancels the 1st and 3rd. An open-drain buffer drives 50 ohm through an off-chip choke. At start-up a small SystemVerilog state machine counts the divided output against a 100 MHz reference and trims the tail current so that the band sits around 4.0 GHz.
+dartune is an inductorless VCO hard macro for the transmitter of an FM-UWB radio, in IHP SG13G2 with 1.2 V sg13_lv devices. A source-coupled relaxation multivibrator runs near 2 GHz on trimmed triode PMOS loads with a diode clamp on each drain, and an unbalanced MOS Gilbert cell doubles it into the 3.1 to 5.0 GHz band. The doubler is a squarer driven by the triangle on the multivibrator's timing capacitor, so its output carries the 2nd harmonic and cancels the 1st and 3rd. An open-drain buffer drives 50 ohm through an off-chip choke. At start-up a small SystemVerilog state machine counts the divided output against a 100 MHz reference and trims the tail current so that the band sits around 4.0 GHz.
 
 ```
  vtune ─►┌──────┐ vtail  ┌───────────────┐ sp/sn  ┌─────────┐ dbl ┌────────┐ rf_out ─► pad ─ choke(Q10) ─ vdd
@@ -14,68 +14,70 @@ dartune is an inductorless VCO hard macro for the transmitter of an FM-UWB radio
 
 ## Results
 
-Every figure below comes from a whole `.ci/run` on a clean clone of commit ac59fa1 with an empty HOME, unless it says otherwise. In that run every row of signoff/dartune.toml simulates the schematics, except the doubler, whose extracted layout is simulated. The dartune configuration ended SIGNOFF FAIL because the calibrated band at tt had no figure and was not yet listed in signoff/pending (it is now, see main_typ); the planted Miller-capacitor fault was caught. The core configuration ended SIGNOFF OPEN (DRC, LVS, extraction and the planted layout fault passed), the own rule check found no violation in any drawn cell, and the run ended `77 passed, 1 failed`, the one failure being that dartune verdict. Its tests had ended 74 passed, 0 failed (measures 40, rule checks 22, logic 12). signoff/pending lists every row that is not met, with its reason.
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 7380d77 with an empty HOME, unless it says otherwise. In that run every row of signoff/dartune.toml simulates the extracted multivibrator, replica and doubler, with the V-to-I, op-amp, buffer and prescaler as schematics ("extracted core" below). The dartune configuration ended SIGNOFF FAIL on one item: the planted Miller-capacitor fault can catch nothing, because the stability row already misses at ss_cold without it. That item was added to signoff/pending after the run (dartune:faults:miller_cap), and every other miss of the run was listed there, so the same run would now end SIGNOFF OPEN. The core configuration ended SIGNOFF PASS (DRC, LVS, extraction, its three block rows and the planted layout fault), the own rule check found no violation in any drawn cell, and the run ended `83 passed, 1 failed`, the one failure being that dartune verdict. signoff/pending lists every row that is not met, with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | view | state |
 |---|---|---|---|---|---|---|
-| main_typ, calibrated band (chain.cover_pct) | at least 100% | refused: the low window after the vtune step held cycles from 3.3 to 165 mV (most likely the restart after the step, F1) | | | schematic, extracted doubler | pending |
-| main_corners | at least 100% | as main_typ | no output (35.9 mV in the calibration window) | no output (3.4 uV) | same | pending |
-| tuning_low, tuning_high, calibration (chain) | 3.1 GHz, 5.0 GHz, 6% | no figure (as main_typ); the calibration kept code 7 at 4.03 GHz (0.7% off), read from the chain's wave | no output | no output | same | pending |
-| harmonics_3g1 (harm.sup_3g1_db) | at least 25 dB | 38.5 dB | refused, unsteady swing | no figure | same | pending |
-| harmonics_5g0 (harm.sup_5g0_db) | at least 25 dB | 33.6 dB | refused, unsteady swing | no figure | same | pending |
-| harmonics_3g1_mismatch, 10 samples at tt | at least 25 dB | 33.9, 31.8 and 29.1 dB in samples 1, 2 and 7; samples 3 to 6 and 8 to 10 refused as unsteady | | | same | pending |
-| harmonics_5g0_mismatch, 10 samples at tt | at least 25 dB | 30.5, 29.5 and 24.5 dB in samples 1, 2 and 7; the rest as above | | | same | pending |
-| amplitude (harm.amp_min_mv) | at least 80 mV | 47.4 mV | refused, unsteady swing | no figure | same | pending |
-| stability (loop.pm_deg) | at least 55 deg | 70.2 deg | 61.2 deg | 78.7 deg | schematic | met |
-| startup (startup.startup_ns) | at most 30 ns | 26.9 ns | no steady start (999) | 18.5 ns | schematic, extracted doubler | pending |
-| power at 5.0 GHz (harm.power_5g0_mw) | at most 24 mW | 22.1 mW | | | schematic, extracted doubler | met |
+| main_typ, calibrated band (chain.cover_pct) | at least 100% | 100% (band 2.00 to 5.70 GHz) | | | extracted core | met |
+| main_corners | at least 100% | 100% | refused: the low window gave irregular crossings, and the calibration window ran at 2.14 GHz | refused: the high window was still settling 15 to 29 ns after the vtune step (114 to 127 mV) | extracted core | pending |
+| tuning_low (chain.f_low_ghz) | at most 3.1 GHz | 2.00 GHz | no figure | no figure (2.21 GHz read from the wave) | extracted core | pending |
+| tuning_high (chain.f_high_ghz) | at least 5.0 GHz | 5.70 GHz | no figure (3.00 GHz read from the wave) | no figure | extracted core | pending |
+| calibration (chain.cal_err_pct) | at most 6% | 1.27% (code 14, 4.05 GHz) | no figure (2.14 GHz read from the wave) | no figure (3.99 GHz read from the wave) | extracted core | pending |
+| harmonics_3g1 (harm.sup_3g1_db) | at least 25 dB | 43.0 dB | no figure: the 4.0 and 5.0 GHz plateaus are out of reach and the deck stops | 40.7 dB | extracted core | pending |
+| harmonics_5g0 (harm.sup_5g0_db) | at least 25 dB | 43.1 dB | as harmonics_3g1 | 39.4 dB | extracted core | pending |
+| harmonics_3g1_mismatch, 10 samples at tt | at least 25 dB | 28.4 to 40.0 dB, every sample over 25 dB | | | extracted core | met |
+| harmonics_5g0_mismatch, 10 samples at tt | at least 25 dB | 23.0 to 39.0 dB, one sample of ten (sample 1) under 25 dB | | | extracted core | pending |
+| amplitude (harm.amp_min_mv) | at least 80 mV | 134.3 mV | as harmonics_3g1 | 67.2 mV | extracted core | pending |
+| power at 5.0 GHz (harm.power_5g0_mw) | at most 24 mW | 23.75 mW | | | extracted core | met |
+| stability (loop.pm_deg) | at least 55 deg | 87.9 deg | 52.3 deg (code 0, vtune 0.2 V) | 87.8 deg | extracted mvb and replica | pending |
+| startup (startup.startup_ns) | at most 30 ns | 31.0 ns (code 0 at vtune 0.2 V runs at 0.60 GHz) | no steady start, and the core stops after the vtune step from 0.6 to 0.2 V | 23.0 ns | extracted core | pending |
 | model_agreement, logic rows | | not built | | | | pending |
-| phase_noise, stretch (pn.pn_1m_dbc, an estimate) | at most -75 dBc/Hz | -58.5 dBc/Hz (code 7, 3.98 GHz) | -58.8 dBc/Hz (code 15, 3.51 GHz) | no oscillation to search the code from | schematic | printed only |
+| phase_noise, stretch (pn.pn_1m_dbc, an estimate) | at most -75 dBc/Hz | -63.1 dBc/Hz (code 12) | -64.7 dBc/Hz (code 15) | -63.9 dBc/Hz (code 2) | extracted core | printed only |
 
-The extracted doubler costs about half of the output (harm at tt gave 89 mV with the doubler's schematic in the work tree, and 47 mV extracted), so amplitude is no longer met at tt. The harm plateaus ran within 1% of their names (3.108, 4.013 and 5.010 GHz at tt). The steadiness check of the frequency measure compares single output cycles and so refuses outputs whose 1st harmonic makes alternate cycles unequal; that is listed in signoff/pending (steady_swing).
+The harm plateaus ran within 1% of their names (3.105, 4.000 and 5.001 GHz at tt, 3.101, 3.989 and 4.986 GHz at ff_hot). At ff_hot the core now runs and calibrates, where the regeneration-pair core did not oscillate. At ss_cold the top of the tuning range stays near 3.0 GHz at the output, so nothing above it can be measured there (F2, C2 in doc/design_review.rst).
 
-In the same run the loop bench printed R1 ratios of 0.48, 0.53 and 0.51 at tt (S1), startup printed a step error of 0.72% at tt and 0.68% at ss_cold (R9) and a lowest tail V_DS - V_DSsat of 0.21 V at tt and 0.25 V at ss_cold (R2), and f_c at code 8 and 0.6 V of 2.08 GHz at tt.
+In the same run the loop bench printed a loop-gain margin of the balanced multivibrator (F1) of 2.19 to 5.60 at tt, 2.04 to 3.71 at ss_cold and 1.74 to 2.05 at ff_hot over both ends of code and vtune, and on-side drops over vdd - vswref (R1) of 1.17 to 1.32 at tt and 1.12 to 1.19 at ff_hot (1.76 to 1.82 at ss_cold, C1), and the startup bench printed a lowest swing after a vtune step of 0.47, 0.00055 and 0.75 of the settled swing at tt, ss_cold and ff_hot (step_swing; the core stops at ss_cold), a multivibrator tail V_DS - V_DSsat at code 15 and vtune 1.0 V of -0.096 V at tt and -0.072 V at ff_hot (C3; no figure at ss_cold), and f_c at code 8 and 0.6 V of 1.71, 0.98 and 2.65 GHz at tt, ss_cold and ff_hot.
 
 ### Block benches
 
-The doubler bench was run at each corner outside CI from the doubler's schematic with its estimated wire loads, before it was drawn, with a 180 mV plate triangle: 196.9 / 112.3 mV into 50 ohm at 3.1 / 5.0 GHz at tt, 174.3 / 105.7 mV at ss_cold and 165.2 / 92.1 mV at ff_hot; one doubler tail +-1.5% and a duty of 49.5 or 50.5% leave at least 36.5 dB; doubler and buffer draw 4.59 and 8.14 mA at tt. The extracted doubler gives 52.6, 59.7 and 42.8 mV of 2f at dbl at tt, ss_cold and ff_hot (core_doubler in signoff/core.toml, work tree). The prescaler is the first cut's inverter chain, whose bench at tt divides correctly at 3.1, 4.0 and 6.0 GHz and does not divide at ss_cold. The logic tests count 38 to 39, 50, 62 to 63 and 77 to 78 at 3.1, 4.0, 5.0 and 6.2 GHz over six start phases.
+The doubler bench was run at each corner outside CI on the extracted doubler in the work tree of commit 0ea8a82, with a 180 mV plate triangle and the buffer as it was before its output stage went from 40 to 36 times its reference (commit 0a0b149): 197.1, 143.5 and 94.6 mV into 50 ohm at 3.1, 4.0 and 5.0 GHz at tt, 184.9, 141.3 and 95.4 mV at ss_cold and 160.6, 113.8 and 74.0 mV at ff_hot, with doubler and buffer drawing 13.4 to 13.6 mA at tt. The prescaler bench (schematic, 50 mV peak from 1.5 kohm, a flip-flop on clk_div, work tree of commit 0da4acb) gives every clk_div period right from 3.1 GHz up to 6.9 GHz at tt, 6.05 GHz at ss_cold and 7.7 GHz at ff_hot, no clk_div edge from a still input at any of the three, 3.6 to 8.8 ns of settling after pre_en and 6.78 mA at tt. In 10 mismatch samples at tt every sample divides up to 6.0 GHz, one gives 3 wrong periods at 6.9 GHz, and four give 2 to 82 edges with the input still. The logic tests count 38 to 39, 50, 62 to 63 and 77 to 78 at 3.1, 4.0, 5.0 and 6.2 GHz over six start phases.
 
 ### Core layout
 
-The multivibrator, the replica and the doubler are drawn by layout/*.tcl on the kit's Magic device generators, one single-finger device per schematic finger with its own guard ring, in rows with a bus channel above and below each. Matched devices are interleaved in common centroid with dummies at the row ends, and the timing capacitor is two cross-coupled cap_cmim halves side by side. The figures below are from `signoff run signoff/core.toml` in the work tree on commit ac59fa1 (extracted layout), which ended SIGNOFF OPEN with DRC, LVS, extraction and the planted layout fault passing.
+The multivibrator, the replica and the doubler are drawn by layout/*.tcl on the kit's Magic device generators as multi-finger strips that share their diffusion, each strip in its own guard ring. Matched devices are interleaved in common centroid with dummies at the row ends, the multivibrator's clamps sit between its switches in the same row, and its timing capacitor is two cross-coupled cap_cmim halves side by side. Every row of signoff/dartune.toml simulates the three cells extracted. The figures below are from `signoff run signoff/core.toml` in the CI run above (extracted layout).
 
 | cell | area | wiring capacitance | DRC, LVS, extraction | plot |
 |---|---|---|---|---|
-| dartune_mvb | 8510 um2 | 884 fF | pass | doc/dartune_mvb.png |
-| dartune_replica | 3243 um2 | 244 fF | pass | doc/dartune_replica.png |
-| dartune_doubler | 25962 um2 | 1158 fF | pass | doc/dartune_doubler.png |
+| dartune_mvb | 6347 um2 | 372.8 fF | pass | doc/dartune_mvb.png |
+| dartune_replica | 2173 um2 | 121.6 fF | pass | doc/dartune_replica.png |
+| dartune_doubler | 27160 um2 | 721.9 fF | pass | doc/dartune_doubler.png |
 
-The drawn wiring is far above the schematics' estimates: about 190 fF on each multivibrator drain against 5 fF, and 37 to 43 fF on the doubler's preamp and cell gate nets. With it the multivibrator does not oscillate even at tt (core_osc plate drive 0.005 mV), and the doubler gives about half of its schematic output. signoff/dartune.toml therefore simulates only the extracted doubler; the multivibrator and replica stay schematics there, and doc/failures.md has the details.
+Each multivibrator drain now carries about 50 fF of wiring and each plate 51 to 62 fF, against about 190 and 150 to 163 fF in the first, single-finger drawing. In the same run the core's own rows gave a 2f at dbl of 71.0 to 100.1 mV (at least 50), a plate drive of 306.6 to 343.1 mV at code 8 (at least 100), and the replica drain within 0.21 to 0.56 mV of vswref (at most 10).
 
 ![dartune_mvb](doc/dartune_mvb.png) ![dartune_replica](doc/dartune_replica.png) ![dartune_doubler](doc/dartune_doubler.png)
 
 ### Crossings (outside CI)
 
-`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (benches/crossings.toml), from the schematics. The runs below were made in the work tree before the multivibrator and replica were drawn. The doubler runs at ss_high_cold and ss_low_hot still had the doubler's estimated wire loads, the later ones did not. The prescaler is the first cut's inverter chain.
+`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (benches/crossings.toml), from the schematics. The prescaler and doubler columns were run on commit 4b6a96b (the CML prescaler and the redrawn doubler's schematic, with the buffer before commit 0a0b149). The loop and startup columns are older, from the regeneration-pair core that the clamp-load core replaced, and have not been rerun.
 
-| crossing | loop: pm_deg | startup: startup_ns, step_err_pct | doubler: 2f into 50 ohm at 3.1 / 5.0 GHz | prescaler: wrong periods at 3.1 / 4.0 / 6.0 GHz, still edges |
+| crossing | loop: pm_deg | startup: startup_ns, step_err_pct | doubler: 2f into 50 ohm at 3.1 / 5.0 GHz | prescaler: wrong periods at 3.1 / 4.0 / 5.0 / 6.0 GHz and at the top frequency, still edges |
 |---|---|---|---|---|
-| ss, 1.32 V, -20 C | 52.9 (miss) | 29.0 ns, 0.29% | 293.7 / 189.0 mV | 0 / 0 / 4, 0 (miss at 6.0 GHz) |
-| ss, 1.08 V, 85 C | 68.5 | 30.1 ns (miss), 3.10% (miss) | 110.3 / 56.6 mV (miss) | 37 / 50 / 75, 0 (no division) |
-| ff, 1.08 V, 85 C | 70.6 | no steady oscillation, the bench stopped | 86.9 / 49.5 mV (miss) | 38 / 99 / 66, 139 (no division, free-running) |
-| ff, 1.32 V, -20 C | 56.1 | 20.9 ns, 0.73% | 252.1 / 165.4 mV | 0 / 0 / 0, 0 |
-| ss with fast rppd and cap_cmim, 1.08 V, -20 C | 48.6 (miss) | no steady oscillation, the bench stopped | 132.8 / 85.5 mV | 38 / 50 / 75, 0 (no division) |
-| ff with slow rppd and cap_cmim, 1.32 V, 85 C | 81.9 | 25.4 ns, 0.11% | (see build/crossings) | 0 / 0 / 0, 0 |
+| ss, 1.32 V, -20 C | 52.9 (miss) | 29.0 ns, 0.29% | 327.8 / 225.9 mV | 0 / 0 / 0 / 0, 0 at 7.7 GHz, 0 |
+| ss, 1.08 V, 85 C | 68.5 | 30.1 ns (miss), 3.10% (miss) | 130.8 / 72.9 mV (miss) | 0 / 0 / 0 / 5, 8 at 6.05 GHz, 0 (miss) |
+| ff, 1.08 V, 85 C | 70.6 | no steady oscillation, the bench stopped | 109.3 / 64.7 mV (miss) | 0 / 0 / 0 / 0, 0 at 6.05 GHz, 0 |
+| ff, 1.32 V, -20 C | 56.1 | 20.9 ns, 0.73% | 290.4 / 198.1 mV | 0 / 0 / 0 / 0, 0 at 7.7 GHz, 0 |
+| ss with fast rppd and cap_cmim, 1.08 V, -20 C | 48.6 (miss) | no steady oscillation, the bench stopped | 162.9 / 110.1 mV | 30 / 39 / 49 / 59, 59 at 6.05 GHz, 0 (no division) |
+| ff with slow rppd and cap_cmim, 1.32 V, 85 C | 81.9 | 25.4 ns, 0.11% | 179.5 / 93.2 mV | 0 / 0 / 0 / 0, 0 at 7.7 GHz, 2 (miss) |
 
-Every miss is a row of signoff/pending (crossings). The prescaler bench's off current reads about 52 uA at every crossing because its ideal vbias stand-in is counted in the supply it measures.
+Every miss is a row of signoff/pending (crossings). At ss with fast passives the limiter and clock driver work, but the dividers swing too little to toggle. Larger divider tails brought the dividers back there, though 6.05 GHz still gave 6 wrong periods, and made them run free from a still input at ss_cold, so they did not go into the design (doc/failures.md).
 
 ### Mismatch, 100 samples
 
-`make mismatch100` has not been run, so no worst figure or yield of the two harmonic rows over 100 samples is recorded.
+`make mismatch100` has not been run, so no worst figure or yield of the two harmonic rows over 100 samples is recorded. With the extracted core a harm sample takes about 14 CPU-minutes, so the 100 samples take about 23 CPU-hours.
 
 ### Run time (R7)
 
-With the extracted doubler a harm run takes about 10 CPU-minutes instead of 2.4, and the chain more than 30. The dartune configuration of the `.ci/run` above took 2294 s (38 minutes) of spec on 8 cores, and the whole run took 46.4 minutes (292 CPU-minutes), well over the 30 minutes aimed at.
+With the extracted multivibrator, replica and doubler a harm run takes about 14 CPU-minutes and the chain at tt about 26. The whole `.ci/run` above took 80.8 minutes (430 CPU-minutes) on 8 cores, far over the 30 minutes aimed at. The chain runs at the three corners took 26 to 27 minutes of analysis each.
 
 ## Using it
 

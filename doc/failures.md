@@ -111,6 +111,68 @@ At tt it ran at 2.10 GHz at code 8 with 205 to 211 mV of plate drive, but the ma
 
 This attempt did not go into the design. The next step is the review's own proposal, a load of two to three times the resistance with a swing clamp held by a replica of the clamp, or a stronger regeneration pair, with the margin measured in the loop bench at both ends of code and vtune. Note that `reset` in an ngspice control loop undoes an earlier `alter` of an AC magnitude, so the alter must follow each reset.
 
+### Loop gain against swing at the corners, second attempt (F1, F2)
+
+The second attempt kept the reviewed plan's source-coupled core and sized it for the drawn wiring, with 90 fF on each drain and 70 fF on each plate as a budget for a denser drawing. The switches went to 60 um, the tails to 180 um at 0.6 um, the timing capacitor to two 12.5 um squares and the load fingers to 2.2 um, with the regeneration pair kept at a third of a tail. The V-to-I forced a quarter of vtune across a 5 kohm rppd with an OTA, so the tail current carried no V_GS, and the replica became a quarter-width copy on half a tail. The oscillator blocks drew 5.55 mA at tt.
+
+The loop bench gained a balanced copy of the oscillator with en held high. A current pair into the drains gives the drain admittance, and the margin is the DC load conductance minus the real part of the admittance where its imaginary part crosses zero, over the DC load conductance. No corner reached 1.5 at all four ends of code and vtune:
+
+| corner | code 0, vtune 0.2 V | code 0, 1.0 V | code 15, 0.2 V | code 15, 1.0 V |
+|---|---|---|---|---|
+| tt | 1.59 | 1.65 | 1.17 | 1.17 |
+| ss_cold | 1.46 | 1.62 | 1.09 | 1.10 |
+| ff_hot | 1.38 | 1.35 | 1.02 | 0.96 |
+
+With the wiring, C_d is about 380 fF, and a timing capacitor large enough for C_d/C_x near 1/3 pulls the frequency below the window within the current budget. A regeneration pair of a full tail gave margins of 2 to 14 at tt, but it cancels the load conductance at one current only, so the margin fell below 1 at ff_hot and code 15, and at ss_cold the balanced state latched at DC. Start-up took 37 to 39 ns, the tails lost their headroom at code 15 and vtune 1.0 V (0.024 V at tt, -0.002 V at ss_cold), and harm's 3.1 GHz plateau ran at 3.0 GHz at tt, so harm refused it. A fast downward vtune step stopped the core until a 13 ns pole was put on the divided tuning input, after which the swing in the 20 ns after the step stayed above 0.8 of its settled value at tt and ss_cold.
+
+The review of this plan (W1 to W6 in doc/design_review.rst) found the tuning range at a fixed code only 1.30 times from 0.6 to 1.0 V, because the OTA's loop gain is 8.6 to 20 dB and the tail diode's fingers do not match the tails', the replica loop at its rail at ss_cold, and a supply pushing of about 60% of the tuning gain, since V_sw no longer comes from the tail's own current. This attempt did not go into the design either. The notes below are what it met.
+
+- A replica whose tail fingers were half the width of the core's ran about 16% under the on-side density and showed a larger swing and margin than the core has. The finger widths must match.
+- A plain tail diode whose mirror gate parked at vdd took more than 20 ns to bring the tails up at vtune 0.2 V, so a 4 ns pull-down pulse after en was added. It overshoots the tails by 2.3 to 5.8 times.
+- The OTA moved the tail current within about 1 ns of a vtune step, faster than the replica loop could follow, which stopped the core.
+
+The next step is the clamp load of the reviewed plan, which was not built, or a top frequency per corner that stays within the loop gain that the drawn switches allow.
+
+### Loop gain against swing at the corners, third attempt (F1, F2)
+
+The third attempt built the reviewed clamp with plain diodes, and it is now the design. The regeneration pair went, the switches are 60 um, the tails 170 um at 0.6 um and the timing capacitor two 9 um squares. Each drain has a 40 um diode-connected PMOS to vdd (MC1, MC2) beside the trimmed triode loads, and the replica the same diode at half width. The replica's tail was cut to 1.18 times the balanced current density, so the replica loop sets the loads near the balanced point, where their resistance is higher, and the diodes take the excess current on the on side. The V-to-I is still the open-loop one.
+
+It was first sized on the schematic with 90 fF on each drain and 70 fF on each plate as a wiring budget and a 10 um capacitor. The loop bench gained the second attempt's balanced copy, and every margin reached 1.5 there (doubler extracted, the rest schematics):
+
+| corner | code 0, vtune 0.2 V | code 0, 1.0 V | code 15, 0.2 V | code 15, 1.0 V | pm_deg |
+|---|---|---|---|---|---|
+| tt | 5.78 | 2.76 | 3.96 | 2.23 | 89.0 |
+| ss_cold | 3.84 | 2.47 | 3.17 | 2.10 | 57.7 |
+| ff_hot | 1.94 | 2.09 | 3.36 | 1.75 | 88.4 |
+
+With the 10 um capacitor the tuning window was lost at tt (code 15 gave 3.64 GHz at vtune 0.6 V, so no code reached 4.0 GHz) and at ss_cold (f_c at code 15 and vtune 1.0 V was 1.24 GHz). The replica's density and the capacitor trade margin against frequency and headroom (code 15, vtune 1.0 V, schematic doubler):
+
+| replica tail (density) | capacitor | margin tt / ss_cold / ff_hot | f_c at tt | tail headroom at tt |
+|---|---|---|---|---|
+| 120 um (1.41) | 9 um | 1.16 / 1.16 / 0.94 | 3.50 GHz | -0.05 V |
+| 120 um (1.41) | 12 um | 1.63 / 1.57 / 1.41 | 2.57 GHz | -0.08 V |
+| 140 um (1.65) | 12 um | 1.22 / 1.20 / 1.05 | 3.20 GHz | -0.01 V |
+| 110 um (1.29) | 11 um | 1.85 / 1.77 / 1.56 | 2.56 GHz | -0.10 V |
+| 100 um (1.18) | 10 um | 2.21 / 2.07 / 1.74 | 2.54 GHz | -0.12 V |
+
+Wider switches (100 and 140 um) lowered the ff_hot margin to 1.43 and 1.13 and gained only 20 to 50 mV of headroom. The drawn multivibrator then came out far under the wiring budget (about 50 fF on each drain, 51 and 62 fF on the plates), which gave the room for the 9 um capacitor. Extracted, with the 9 um capacitor, the loop bench gave margins of 2.19 to 5.60 at tt, 2.04 to 3.71 at ss_cold and 1.74 to 2.05 at ff_hot, and the chain at tt met every row (code 14, 4.05 GHz, band 2.00 to 5.70 GHz), in runs of the work tree before the CI run.
+
+The attempt leaves three things open, each with its cause.
+
+- The V-to-I subtracts a V_GS from vtune, so at code 15 and vtune 1.0 V a tail carries about 1.1 mA at ss_cold, 2.4 mA at tt and 3.4 mA at ff_hot. The top of ss_cold stays under 2.5 GHz, as in the design before (F2).
+- The diodes conduct from |V_TP| below vdd, which moves by about 0.2 V from ss_cold to ff_hot. They hardly conduct at ss_cold, and at ff_hot a wider diode takes over at balance (80 um gave a margin of 0.48 at code 0 and vtune 0.2 V), so the on-side drop is 1.2 to 1.8 times vdd - vswref and the tails lose their headroom at the top current (about -0.1 V at code 15 and vtune 1.0 V).
+- After a downward vtune step the tail current falls within about 1 ns while vctl must rise by about 0.14 V. At tt the swing dips to between 0.14 and 0.47 of its settled value before it recovers, and at ss_cold, where the op-amp takes about 12 ns, the core stopped in the schematic runs.
+
+The next step is a V-to-I whose current carries no V_GS, with a slow tuning path, so that each corner's top current is just what 2.5 GHz needs. A clamp held at V_sw by a replica would also need a clamp node that the loop drives, since a PMOS diode from vdd only limits current.
+
+### Replica loop margin with the clamp load
+
+With the clamp-load replica the replica loop's phase margin at ss_cold, code 0 and vtune 0.2 V fell to 53.0 deg, under the 55 deg row, because the loop gain there is 61 dB and its unity-gain frequency rose to 166 MHz. A 50% longer nulling resistor made it worse (47.8 deg). A Miller capacitor of 30 um on a side (1.3 pF against 1.0 pF) gave 62.1 deg at that point (loop bench at ss_cold, work tree), but it slowed the replica loop. In the chain the vtune step from 0.2 to 1.0 V at 460 ns first drops the output to about 15 mV for a nanosecond, then overshoots to about 0.6 V peak to peak. With 1.3 pF the swing was still falling from 245 to 215 mV in the high window 15 to 29 ns after the step at tt (117 to 139 mV at ff_hot), so the chain refused that window as unsteady, where 1.0 pF gave 235 to 223 mV and a figure. The capacitor stays at 1.0 pF and the stability row is open at ss_cold. Both effects come from the replica loop driving a load that the clamp takes over only partly (C1 in doc/design_review.rst).
+
+### Output buffer bias for the power at 5.0 GHz
+
+With the clamp core the plates swing more and the tails carry more current at 5.0 GHz, and harm at tt gave 24.28 mW against the 24 mW row, with 139.5 mV of output. The buffer's output stage now mirrors its reference at 36 instead of 40 times (MBB 2.2 um), which gave 23.75 mW and 134.3 mV (harm at tt, extracted core, work tree).
+
 ## Doubler and output buffer: failures met
 
 ### Design as it stands
@@ -153,7 +215,7 @@ At 5.0 GHz the 50 ohm output is 2 to 3 dB worse than dbl, because the buffer fav
 
 ## Prescaler failures
 
-The prescaler takes dbl through an NMOS follower into a chain of eleven self-biased CMOS inverters. Each inverter is AC-coupled from the one before it by 150 fF and held at its own trip point by a 10 kΩ rppd from output to input, so device mismatch cannot push the chain into a rail. Every inverter has its own NMOS footer switched by the enable. The chain is followed by one DC-coupled inverter (the offset stage), an inverted copy of its output, and a pseudo-differential pair that turns the two into the CML clock for the first divide-by-two. Two CML divide-by-two stages and the mirror-load converter then give clk_div.
+The first cut's prescaler, which the third CML attempt below replaced, took dbl through an NMOS follower into a chain of eleven self-biased CMOS inverters. Each inverter is AC-coupled from the one before it by 150 fF and held at its own trip point by a 10 kΩ rppd from output to input, so device mismatch cannot push the chain into a rail. Every inverter has its own NMOS footer switched by the enable. The chain is followed by one DC-coupled inverter (the offset stage), an inverted copy of its output, and a pseudo-differential pair that turns the two into the CML clock for the first divide-by-two. Two CML divide-by-two stages and the mirror-load converter then give clk_div.
 
 The built-in offset comes from the last self-biased stage, which has a 16 µm NMOS and an 8 µm PMOS, against the offset stage, which is sized like the chain (8 µm and 16 µm). With dbl still, y11 therefore rests 75 mV below the trip point of the offset stage (38 mV at ss_cold, 115 mV at ff_hot), so yo sits near vdd, the clock pair is fully switched (0.33 V static imbalance) and both dividers stand still. A signal of a few hundred millivolts at y11 switches the offset stage fully.
 
@@ -225,9 +287,26 @@ Moving the dividers to their own bias line took the still edges at ff_hot from 3
 
 A whole-chain run at ss_cold with this prescaler ended with 35.4 mV of 2nd harmonic in the calibration window (chain, schematic with the extracted doubler), so the chain fails there on the oscillator's amplitude before the prescaler is tested. It did not go into the design either, and the still-input oscillation and the late start at ss_cold are its next fixes.
 
+### CML limiter at the corners, third attempt (F3)
+
+The third attempt is in the design. Nine DC-coupled CML stages (4 um pairs, 390 uA tails, 2 kohm rppd loads) sit on four bias lines, each with its own mirror and 55 fF to ground, so the chain no longer closes a loop through a shared tail bias. An offset loop takes the outputs of stage 4 through two 40 kohm rhigh resistors and 388 fF (a 5 MHz pole) back to the input gates. Stage 5 has one load 3.3% longer than the other, which holds the clock about 0.5 V to one side with the input still, where the signal is already several times larger than at the input. With 50 mV peak from 1.5 kohm (prescaler bench, schematic) every clk_div period is right from 3.1 GHz up to 6.9 GHz at tt, 6.05 GHz at ss_cold and 7.7 GHz at ff_hot, with no clk_div edge from a still input at any of the three, settling 3.6 to 8.8 ns after pre_en and drawing 6.78 mA at tt. In 10 mismatch samples at tt every sample divides up to 6.0 GHz, one gives 3 wrong periods at 6.9 GHz, and four give 2 to 82 edges with the input still, because the random offsets of stages 5 to 9 (about 7.6 mV sigma a pair) can cancel the built-in 13 mV. A scratch deck at ss 1.08 V 85 C gave 8 wrong periods at 6.05 GHz and no division at 7.2 GHz.
+
+- At 1.08 V the first divider kept its balanced operating point under a centred clock at 6 GHz, and a 5 to 15% load asymmetry only moved that point. A delayed copy of pre_en now pulls the divider outputs low for the first 5 to 7 ns.
+- Any hold-off placed at the limiter output (unequal output loads, a fixed current, a peak-detect that released a hold current) shifted the clock at ss_cold by about 0.1 V, and the divider did not toggle. The 13 mV at stage 5 leaves four stages of gain after it.
+- A divider with stronger hold devices still ran free on a balanced clock, since two regenerative latches in a ring oscillate. The still clock is held by the limiter instead.
+- A few millivolts of start-up imbalance at stage 1 decayed through zero over about 10 ns and flipped the clock, giving 8 edges at tt, until the offset loop closed around stages 1 to 4.
+- rppd feedback resistors of 76 um loaded stage 4 and cut its gain at 8 GHz from 1.35 to 1.16. The loop uses 13.5 um rhigh instead.
+- A divider bias diode with the tails' finger width left the dividers about 10% under their mirror ratio and 0.2 V peak to peak at 5 GHz at ss_cold. A narrower diode runs them 16% denser.
+
+### Dividers at ss with fast passives (crossings)
+
+In `make crossings` the third attempt's prescaler gave no clk_div at all at ss, 1.08 V, -20 C with fast rppd and cap_cmim, while it divides correctly at ss_cold. A probe deck at 4.0 GHz found the limiter and the clock driver working (0.39 V and 0.28 V peak to peak) but the first divider swinging only 0.17 V against 0.27 V at ss_cold, and the second divider and the converter still. The constant-gm bias does not raise the divider currents enough to make up for the lower rppd, and 12% less I R is enough to stop latches that run near their edge at 1.08 V.
+
+Larger divider tails (first divider 33.6 to 42 um, second 14.4 to 21.6 um) brought every stage back at that crossing (0.24, 0.25 and 1.03 V at ap, cp and the converter output), and every period stayed right at tt, ff_hot and ss 1.32 V -20 C. They did not go into the design. At ss with fast passives 6.05 GHz still gave 6 wrong periods and 3.1 GHz 30, and with the input still the stronger dividers ran free at ss_cold (144 edges) and at ff 1.08 V 85 C (183), because the held clock no longer holds them. The next step is a divider bias whose I R follows the rppd loads, for example a current set by a copy of the load resistor, so that the latches keep the swing of ss_cold at every passives corner.
+
 ## Layout failures
 
-The three core cells are drawn by layout/*.tcl on the kit's Magic device generators, one single-finger device per schematic finger, each with its own guard ring, in rows with a bus channel above and below. The notes below are the kit rules that the first drafts broke, and what extraction showed.
+The three core cells are drawn by layout/*.tcl on the kit's Magic device generators. The first drawings placed one single-finger device per schematic finger, each with its own guard ring, in rows with a bus channel above and below, and all three cells have since been redrawn as multi-finger strips. The notes below are the kit rules that the first drafts broke, and what extraction showed.
 
 ### Rule slips in the drafts
 
@@ -254,6 +333,42 @@ The schematics carried 2 to 5 fF of estimated wiring on each sensitive net. Extr
 
 With that wiring the multivibrator does not oscillate at tt (core_osc, plate drive 0.005 mV), which is F1 again with a larger drain capacitance. The extracted doubler gives about half of the schematic's 2f at 3.1 GHz and 40 % at 5.0 GHz (doubler bench at tt: 137.7 against 207.6 mV and 51.8 against 123.8 mV into 50 ohm). Removing only the capacitance on the preamp and cell gate nets restored 107 of 116 mV at dbl, so the loss is in those nets and not in the single-finger devices. A bus pitch of 1.5 um in the signal rows recovered part of it for 23 % more area. About 44 fF of each mvb drain is the switches' own drain and source metal, which a layout of multi-finger devices with shared diffusion would cut. The first doubler draft had 17 fF between o1n and o1p from the bus order, which gave 34 dB of suppression at dbl, and mirrored rows with the two nets of a pair on neighbouring buses fixed it. In the mvb a grounded shield bus with a free track on each side of dp and dn balances the drains within 2 fF.
 
+### Multivibrator and replica redrawn densely
+
+The clamp-load multivibrator and its replica are drawn like the doubler, as multi-finger strips that share their diffusion. The switch row runs dummy, MS1, MS2, the two clamps, MS2, MS1, dummy, so the clamps sit in common centroid between the switches and their gates and drains land on the switch row's dp and dn buses. The two tails share one strip in common centroid with their own dummies, since 17 fingers is odd, and the hold device sits beside them. In the load and switch rows the rail contacts go up to a strapped guard ring on Metal1 instead of down to a bus. Each net now carries the capacitances below (extracted C elements summed with every neighbour, the devices' own junctions not included).
+
+| net | single-finger drawing | dense drawing |
+|---|---|---|
+| dp, dn | 191.8, 190.0 fF | 49.8, 52.0 fF |
+| sp, sn | 149.6, 162.8 fF | 50.7, 62.0 fF |
+
+sn carries about 11 fF more than sp because the hold device's drain sits beside its vdd source. The multivibrator is 6347 um2 against 8510 and the replica 2172 um2 against 3243. Each rppd leaves a floating net of under 1 fF in the extraction, which LVS does not see. The startup and loop benches read the tail and replica-load operating points from replica devices driven by voltage copies of their gate and drain, as the doubler bench does, because the device probes of a schematic do not exist in an extracted netlist.
+
+### Doubler redrawn for its wiring
+
+The doubler is now drawn as multi-finger strips that share their diffusion, one guard ring a strip, with the 48-finger quad mirrored and dummies at both ends. Its gate and preamp-output nets fell from 37 to 43 fF to about 25 fF, and the whole cell's wiring from 1158 to 722 fF. The second preamp pair grew from 87 to 116 um at 2.0 mA with 610 ohm loads, the couplings to the second stage from 0.3 to 0.5 pF, and the gate bias resistors from 1.2 to 2.4 kohm. The extracted doubler gives 86.8, 101.7 and 72.7 mV of 2f at dbl at tt, ss_cold and ff_hot (core_doubler, signoff/core.toml, before 52.6, 59.7 and 42.8 mV). The notes below are what the redraw met.
+
+- Gate drops of gp and gn that alternated every 0.51 um coupled the two nets by 17 fF. One Metal2 strap and one drop for each run of five or six same-net gates bring it to 4.7 fF.
+- Metal2 over every contact of a strip put 18 to 20 fF between op and the tail node. Contacts on Metal1 only, with one Via1 at the strip top, give 11 fF. That Via1 broke V1.c1 until the Metal1 ran 0.2 um past it on each side.
+- At 0.51 um finger pitch a Via1 on each gate contact breaks M1.b, so those gates leave on Metal1 and take the via below the strip.
+- A capacitor shorter than the tallest one in its row took its plate tab from the row top and left ip, in, jp and jn open in LVS. Each tab now starts at its own capacitor's top.
+- The gate bias resistors load the drive far more than their RC corner suggests. Going from 2.9 to 1.2 kohm cost 20% of the 2f, and 1.2 to 2.4 kohm gained 7 to 9%. The cause is inferred, not separated.
+- The cell gate bias now settles in 24 to 27 ns after enable, against 17.9 ns before, because the larger couplings and bias resistors slow the recovery of vgp and jp. A start-up boost of the bias replicas is the next step.
+- Device probes such as @n.xdbl.xm5 do not exist in an extracted netlist, so the doubler bench reads each tail's margin from replica devices driven by voltage copies of its gate and drain.
+
+### Doubler gate bias and tail headroom, second attempt (F7, F8)
+
+A second attempt, in a separate copy of the project and drawn and extracted there, found three causes of the slow gate bias. The NMOS that passed vbias to the mirror gate had about 0.5 V of gate drive at ss_cold, so every mirror current crept up for about 10 ns. The replicas returned through the 770 ohm rppd RS, and since every coupled gate hangs on them, RS and the couplings made one shared pole of about 4 ns. And as the preamp tails start, their outputs fall 0.3 to 0.5 V, which pulls the cell and second-preamp gates 0.15 to 0.2 V low through the 0.5 pF couplings.
+
+The mirror was switched at its drain with its gate kept on vbias, the replicas returned through an NMOS diode (80 um by 0.75 um) in place of RS, and a timer fed by 13 uA from the mirror strapped gp, gn, jp and jn to their replicas for about 12 ns. On the extracted doubler the gate bias then settled in 11.6 to 11.9 ns at tt, ss_cold and ff_hot (before 22.7 to 25.5 ns, enable-only scratch deck), and the cell tails at ss_cold kept 106.8 mV of V_DS - V_DSsat (before 52.8 mV with an 830 ohm RS). The cost was output. core_doubler fell to 76.2, 82.9 and 69.7 mV at tt, ss_cold and ff_hot, the doubler bench's 5.0 GHz output into 50 ohm to 84.1, 80.5 and 67.7 mV, and the ff_hot cell tails to 51.7 mV, because the diode holds the tail node near 0.40 V at ss_cold and 0.36 V at ff_hot and takes headroom from the quad.
+
+- Straps on ip and in made the settling slower.
+- Straps placed beside the gate pull-ups in the load row raised dbl's 1st harmonic from 0.44 to 0.74 mV and cut the suppression at dbl to about 41 dB. Beside the bias resistors they do not.
+- With the resistor return kept and the straps added, the settling was 17.7 ns (schematic, ss_cold), so the diode buys most of it.
+- RS at 830 ohm alone gave the cell tails 52.8 mV at ss_cold and cost 2 to 5% of the 5.0 GHz output.
+
+This attempt did not go into the design, because it was made while the amplitude row was short at every corner and would have widened that gap. A diode with a small rppd in series, which would put the tail node between the two, is the next step.
+
 ## Integration
 
 ### A stopped output read as a frequency
@@ -263,3 +378,7 @@ The first whole-chain run at tt reported 0.96 GHz after calibration and a 92% ba
 ### Short runs in one deck lost their results
 
 The harm and pn decks run several short transients with alterparam and reset. Each tran makes a new plot, so vectors made with let in the previous plot were gone and the search stopped with invalid expressions. Results that must outlive a run are now kept in ngspice variables (set NAME = "$&vector").
+
+### Alternate output cycles refused as an unsteady swing
+
+The frequency measure compared the swing of single output cycles. A doubled output whose 1st harmonic is 20 to 25 dB down has alternate cycles that differ by about 10%, so harm refused 7 of the 10 mismatch samples at tt although each held a steady tone. The measure now judges steadiness by groups of whole core periods (two output cycles each in harm and chain). Read again in this way, the waveforms of the last CI run give a figure in every sample (15.9 to 33.9 dB at 3.1 GHz, 12.5 to 30.5 dB at 5.0 GHz). At ss_cold the refusal stands, because the swing there still falls by a fifth to a third inside each plateau. The measure's tests hold a doubled output with alternate cycles unequal, refused cycle by cycle and read by pairs, and a growing doubled output refused by pairs.
