@@ -257,3 +257,90 @@ proc strip {name cell first pattern devices} {
     }
     return [list $name $cell $contacts $gates]
 }
+
+# Rows and channels. A cell drawn in rows has a channel of Metal4 buses above
+# each row and one below it; a net in more than one channel is joined by a
+# Metal5 vertical. These procs work on the caller's globals: cells (from make),
+# channels and channelnets (filled by add), share, busy (the y of each bus), xs
+# (the x of each drop on a bus), where (the channels of each net) and obstacles.
+
+# kind and spots of a cell from make
+proc kind {cell} {
+    global cells
+    return [lindex [dict get $cells $cell] 0]
+}
+proc spots {cell} {
+    global cells
+    return [lindex [dict get $cells $cell] 1]
+}
+proc ismos {cell} {
+    expr {[kind $cell] in {nmos pmos}}
+}
+
+# a drop of a net into a channel, "what" saying where it comes from
+proc add {channel net what} {
+    global channels channelnets
+    lappend channels($channel) [list $net $what]
+    if {![info exists channelnets($channel)] || $net ni $channelnets($channel)} {
+        lappend channelnets($channel) $net
+    }
+}
+
+# Tracks of a channel: one a net, apart from a net that the caller's share
+# array (share(CHANNEL,NET) naming the other net) puts on another's track
+proc tracks {channel} {
+    global channelnets share
+    set count 0
+    foreach net $channelnets($channel) {
+        if {![info exists share($channel,$net)]} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Metal5 shapes that a join must keep clear of
+set obstacles {}
+proc obstacle {x0 y0 x1 y1} {
+    global obstacles
+    lappend obstacles [list $x0 $y0 $x1 $y1]
+}
+
+# whether a join at x from y0 to y1 keeps 0.7 um from every obstacle
+proc clear {x y0 y1} {
+    global obstacles
+    foreach o $obstacles {
+        lassign $o ox0 oy0 ox1 oy1
+        if {$x + 0.15 + 0.7 > $ox0 && $x - 0.15 - 0.7 < $ox1 && $y1 + 0.7 > $oy0 && $y0 - 0.7 < $oy1} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# the middle x of a net's drops and the y reach of its buses
+proc span {net} {
+    global where xs busy
+    set all {}
+    set ys {}
+    foreach channel $where($net) {
+        lappend all {*}$xs($channel,$net)
+        lappend ys $busy($channel,$net)
+    }
+    set all [lsort -real $all]
+    return [list [lindex $all [expr {[llength $all] / 2}]] \
+        [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]]
+}
+
+# Metal5 join of a net at xj, with a via on each of its buses
+proc joinnet {net xj} {
+    global where busy xs
+    lassign [span $net] centre y0 y1
+    rect m5 [expr {$xj - 0.15}] $y0 [expr {$xj + 0.15}] $y1
+    obstacle [expr {$xj - 0.15}] $y0 [expr {$xj + 0.15}] $y1
+    foreach channel $where($net) {
+        via $xj $busy($channel,$net) m4 m5
+        lappend xs($channel,$net) $xj
+    }
+    puts "join $net at $xj, [format %.1f [expr {$y1 - $y0}]] um"
+}

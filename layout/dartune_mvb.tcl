@@ -146,18 +146,6 @@ set ringrows {loads switch}
 set jumpers {}
 
 # horizontal placement
-proc kind {cell} {
-    global cells
-    return [lindex [dict get $cells $cell] 0]
-}
-proc spots {cell} {
-    global cells
-    return [lindex [dict get $cells $cell] 1]
-}
-proc ismos {cell} {
-    expr {[kind $cell] in {nmos pmos}}
-}
-
 foreach r $order {
     set placed {}
     set x 0.0
@@ -203,13 +191,6 @@ foreach r $order {
     foreach side {d u} {
         set channels($r.$side) {}
         set channelnets($r.$side) {}
-    }
-}
-proc add {channel net what} {
-    global channels channelnets
-    lappend channels($channel) [list $net $what]
-    if {![info exists channelnets($channel)] || $net ni $channelnets($channel)} {
-        lappend channelnets($channel) $net
     }
 }
 
@@ -329,16 +310,6 @@ array set close {switch 1.0}
 # The load drains dp and dn lie on either side of the middle, so they share
 # one track and see the same neighbours.
 array set share {loads.u,dn dp}
-proc tracks {channel} {
-    global channelnets share
-    set count 0
-    foreach net $channelnets($channel) {
-        if {![info exists share($channel,$net)]} {
-            incr count
-        }
-    }
-    return $count
-}
 foreach r $order {
     foreach side {d u} {
         set pitch($r.$side) [expr {$r in {delay logic} ? 0.6 : 1.5}]
@@ -369,13 +340,6 @@ foreach r $order {
     }
     set top [expr {$rowtop($r) + $offset($r) + $pitch($r.u) * ([tracks $r.u] - 1)}]
     set last $r
-}
-
-# Metal5 shapes that a join must keep clear of
-set obstacles {}
-proc obstacle {x0 y0 x1 y1} {
-    global obstacles
-    lappend obstacles [list $x0 $y0 $x1 $y1]
 }
 
 # cells
@@ -573,42 +537,6 @@ foreach r $order {
 }
 set first {dp dn sp sn}
 set joins [concat $first [lmap net $allnets {expr {$net in $first ? [continue] : $net}}]]
-
-proc clear {x y0 y1} {
-    global obstacles
-    foreach o $obstacles {
-        lassign $o ox0 oy0 ox1 oy1
-        if {$x + 0.15 + 0.7 > $ox0 && $x - 0.15 - 0.7 < $ox1 && $y1 + 0.7 > $oy0 && $y0 - 0.7 < $oy1} {
-            return 0
-        }
-    }
-    return 1
-}
-
-proc span {net} {
-    global where xs busy
-    set all {}
-    set ys {}
-    foreach channel $where($net) {
-        lappend all {*}$xs($channel,$net)
-        lappend ys $busy($channel,$net)
-    }
-    set all [lsort -real $all]
-    return [list [lindex $all [expr {[llength $all] / 2}]] \
-        [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]]
-}
-
-proc joinnet {net xj} {
-    global where busy xs
-    lassign [span $net] centre y0 y1
-    rect m5 [expr {$xj - 0.15}] $y0 [expr {$xj + 0.15}] $y1
-    obstacle [expr {$xj - 0.15}] $y0 [expr {$xj + 0.15}] $y1
-    foreach channel $where($net) {
-        via $xj $busy($channel,$net) m4 m5
-        lappend xs($channel,$net) $xj
-    }
-    puts "join $net at $xj, [format %.1f [expr {$y1 - $y0}]] um"
-}
 
 # The two nets of a pair get mirrored joins, since the rows are mirrored about x = 0.
 foreach net $joins {
