@@ -9,7 +9,7 @@ set size(hold) {5 0.13 4}
 set size(load) {1.2 0.13}
 set size(timing) 9
 set size(delay) 15.3
-set size(delayres) {0.5 96}
+set size(delayres) {0.5 64}
 
 # Rows of devices, bottom first. Each row has a channel above it (MOS drain and
 # source, resistor top, cap plate named first) and one below it (MOS gate, resistor

@@ -162,14 +162,14 @@ C {lab_pin.sym} 740 690 0 1 {name=l105 lab=enb}
 C {lab_pin.sym} 700 720 0 0 {name=l106 lab=en}
 C {lab_pin.sym} 740 750 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 740 720 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/rppd.sym} 960 720 0 0 {name=RD w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 720 0 0 {name=RD w=0.5e-6 l=64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 690 0 0 {name=l109 lab=en}
 C {lab_pin.sym} 960 750 0 0 {name=l110 lab=ed}
-T {hold delay, 50k} 920 770 0 0 0.2 0.2 {}
+T {hold delay, 33k} 920 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 720 0 0 {name=CD model=cap_cmim w=15.3e-6 l=15.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 690 0 0 {name=l111 lab=ed}
 C {lab_pin.sym} 1200 750 0 0 {name=l112 lab=vss}
-T {0.35 pF, releases about 14 ns after en} 1160 770 0 0 0.2 0.2 {}
+T {0.35 pF, releases about 9 ns after en} 1160 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 720 0 0 {name=MD1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 690 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 1420 720 0 0 {name=l114 lab=ed}

@@ -110,12 +110,12 @@ C {lab_pin.sym} 260 450 0 1 {name=l65 lab=vswref}
 C {lab_pin.sym} 220 480 0 0 {name=l66 lab=vbias}
 C {lab_pin.sym} 260 510 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 260 480 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 480 0 0 {name=MP0 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 480 0 0 {name=MP0 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 450 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 460 480 0 0 {name=l70 lab=nd2}
 C {lab_pin.sym} 500 510 0 1 {name=l71 lab=xin}
 C {lab_pin.sym} 500 480 0 1 {name=l72 lab=vdd}
-T {I_0, half a branch} 440 530 0 0 0.2 0.2 {}
+T {I_0, 0.6 of a branch, keeps the replica loop margin at the lowest current} 440 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 480 0 0 {name=RIN w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 450 0 0 {name=l73 lab=vtune}
 C {lab_pin.sym} 720 510 0 0 {name=l74 lab=xin}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 1700 1170 0 1 {name=l181 lab=xt}
 C {lab_pin.sym} 1660 1200 0 0 {name=l182 lab=vtail}
 C {lab_pin.sym} 1700 1230 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 1700 1200 0 1 {name=l184 lab=vss}
-T {tail diode, 1:9.5 to a tail} 1640 1250 0 0 0.2 0.2 {}
+T {tail diode, 1:13.5 to a tail} 1640 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MNF l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l185 lab=vdd}
 C {lab_pin.sym} -20 1440 0 0 {name=l186 lab=xt}

@@ -40,8 +40,8 @@ nmos MG0N g0 trim0 vload 1u 0.13u 1
 pmos MG0P g0 trim0 vdd 1u 0.13u 1
 pmos MIP enb en vdd 1u 0.13u 1 "en inverter"
 nmos MIN enb en vss 0.5u 0.13u 1
-rppd RD en ed 0.5e-6 96e-6 "hold delay, 50k"
-cmim CD ed vss 15.3e-6 15.3e-6 "0.35 pF, releases about 14 ns after en"
+rppd RD en ed 0.5e-6 64e-6 "hold delay, 33k"
+cmim CD ed vss 15.3e-6 15.3e-6 "0.35 pF, releases about 9 ns after en"
 pmos MD1P edb ed vdd 1u 0.13u 1
 nmos MD1N edb ed vss 0.5u 0.13u 1
 pmos MD2P hold edb vdd 2u 0.13u 1

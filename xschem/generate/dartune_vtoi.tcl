@@ -30,7 +30,7 @@ nmos MNVB vbias vbias vss 4u 1u 2 "the vbias reference diode"
 nmos MVBOFF vbias enb vss 1u 0.13u 1
 rppd RSW vdd vswref 1e-6 25e-6 "6.5k, V_sw near 0.4 V"
 nmos MNSW vswref vbias vss 4u 1u 2
-pmos MP0 xin nd2 vdd 5u 1u 1 "I_0, half a branch"
+pmos MP0 xin nd2 vdd 6u 1u 1 "I_0, 0.6 of a branch, keeps the replica loop margin at the lowest current"
 rppd RIN vtune xin 0.5e-6 40e-6 "21k tuning input"
 nmos MNEN xin en gin 4u 0.13u 1
 nmos MNIN gin gin vss 5u 0.5u 1
@@ -59,7 +59,7 @@ pmos MI1P tb1 trim1 vdd 1u 0.13u 1
 nmos MI1N tb1 trim1 vss 0.5u 0.13u 1
 pmos MI0P tb0 trim0 vdd 1u 0.13u 1
 nmos MI0N tb0 trim0 vss 0.5u 0.13u 1
-nmos MND xt vtail vss 12.6u 0.6u 2 "tail diode, 1:9.5 to a tail"
+nmos MND xt vtail vss 12.6u 0.6u 2 "tail diode, 1:13.5 to a tail"
 nmos MNF vdd xt vtail 8u 0.5u 2 "follower charges the tail gates"
 nmos MNK vtail vbias vss 4u 1u 2
 nmos MXTOFF xt enb vss 1u 0.13u 1
