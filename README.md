@@ -58,16 +58,18 @@ Each multivibrator drain now carries about 50 fF of wiring and each plate 51 to 
 
 ### Crossings (outside CI)
 
-`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (benches/crossings.toml), from the schematics. The prescaler and doubler columns were run on commit 4b6a96b (the CML prescaler and the redrawn doubler's schematic, with the buffer before commit 0a0b149). The loop and startup columns are older, from the regeneration-pair core that the clamp-load core replaced, and have not been rerun.
+`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (benches/crossings.toml), from the schematics. The loop and startup columns were run on the design as it now stands (work tree of this change, I_0 of 0.6 of a branch and the 33 kohm hold). The prescaler and doubler columns are older, run on the CML prescaler and the redrawn doubler's schematic with the buffer before its output stage went from 40 to 36 times its reference, and neither block has changed since apart from that buffer stage. step_swing is the lowest swing after the vtune step from 0.6 to 0.2 V at code 8 over the settled swing.
 
-| crossing | loop: pm_deg | startup: startup_ns, step_err_pct | doubler: 2f into 50 ohm at 3.1 / 5.0 GHz | prescaler: wrong periods at 3.1 / 4.0 / 5.0 / 6.0 GHz and at the top frequency, still edges |
+| crossing | loop: pm_deg | startup: startup_ns, step_swing | doubler: 2f into 50 ohm at 3.1 / 5.0 GHz | prescaler: wrong periods at 3.1 / 4.0 / 5.0 / 6.0 GHz and at the top frequency, still edges |
 |---|---|---|---|---|
-| ss, 1.32 V, -20 C | 52.9 (miss) | 29.0 ns, 0.29% | 327.8 / 225.9 mV | 0 / 0 / 0 / 0, 0 at 7.7 GHz, 0 |
-| ss, 1.08 V, 85 C | 68.5 | 30.1 ns (miss), 3.10% (miss) | 130.8 / 72.9 mV (miss) | 0 / 0 / 0 / 5, 8 at 6.05 GHz, 0 (miss) |
-| ff, 1.08 V, 85 C | 70.6 | no steady oscillation, the bench stopped | 109.3 / 64.7 mV (miss) | 0 / 0 / 0 / 0, 0 at 6.05 GHz, 0 |
-| ff, 1.32 V, -20 C | 56.1 | 20.9 ns, 0.73% | 290.4 / 198.1 mV | 0 / 0 / 0 / 0, 0 at 7.7 GHz, 0 |
-| ss with fast rppd and cap_cmim, 1.08 V, -20 C | 48.6 (miss) | no steady oscillation, the bench stopped | 162.9 / 110.1 mV | 30 / 39 / 49 / 59, 59 at 6.05 GHz, 0 (no division) |
-| ff with slow rppd and cap_cmim, 1.32 V, 85 C | 81.9 | 25.4 ns, 0.11% | 179.5 / 93.2 mV | 0 / 0 / 0 / 0, 0 at 7.7 GHz, 2 (miss) |
+| ss, 1.32 V, -20 C | 96.6 | 32.3 ns (miss), 0.90 | 327.8 / 225.9 mV | 0 / 0 / 0 / 0, 0 at 7.7 GHz, 0 |
+| ss, 1.08 V, 85 C | 73.4 | 34.3 ns (miss), 0.008 (core stops) | 130.8 / 72.9 mV (miss) | 0 / 0 / 0 / 5, 8 at 6.05 GHz, 0 (miss) |
+| ff, 1.08 V, 85 C | 83.1 | 16.1 ns, 0.48 | 109.3 / 64.7 mV (miss) | 0 / 0 / 0 / 0, 0 at 6.05 GHz, 0 |
+| ff, 1.32 V, -20 C | 92.3 | 16.4 ns, 0.93 | 290.4 / 198.1 mV | 0 / 0 / 0 / 0, 0 at 7.7 GHz, 0 |
+| ss with fast rppd and cap_cmim, 1.08 V, -20 C | 50.3 (miss) | fewer than 8 cycles before the trim step (miss), 0.0001 (core stops) | 162.9 / 110.1 mV | 30 / 39 / 49 / 59, 59 at 6.05 GHz, 0 (no division) |
+| ff with slow rppd and cap_cmim, 1.32 V, 85 C | 92.1 | 22.6 ns, 0.85 | 179.5 / 93.2 mV | 0 / 0 / 0 / 0, 0 at 7.7 GHz, 2 (miss) |
+
+At ff with slow passives the loop bench's loop-gain margin of the balanced multivibrator is 1.48 at code 0 and vtune 0.2 V, just under the 1.5 aimed for in F1 (2.6 to 2.9 elsewhere). The ss misses share the cause of the ss_cold start-up row, too little tail current at the bottom of vtune (F2).
 
 Every miss is a row of signoff/pending (crossings). At ss with fast passives the limiter and clock driver work, but the dividers swing too little to toggle. Larger divider tails brought the dividers back there, though 6.05 GHz still gave 6 wrong periods, and made them run free from a still input at ss_cold, so they did not go into the design (doc/failures.md).
 

@@ -39,7 +39,7 @@ With en low the loads were parked off and one drain was pulled low.
 The tails and the replica loop then took longer to settle than the held state lasted,
 so the multivibrator reached its balanced point with no differential signal left and never started.
 Parking the loads fully on made no difference.
-Now sn is held at vdd by a PMOS that carries tail 2 until an RC delay of about 14 ns after en has passed.
+Now sn is held at vdd by a PMOS that carries tail 2 until an RC delay after en has passed, about 9 ns since the start-up note below (14 ns before).
 The replica loop has settled by then, so the oscillator starts from a large, known state.
 
 ### Op-amp slew during start-up
@@ -167,7 +167,42 @@ The next step is a V-to-I whose current carries no V_GS, with a slow tuning path
 
 ### Replica loop margin with the clamp load
 
-With the clamp-load replica the replica loop's phase margin at ss_cold, code 0 and vtune 0.2 V fell to 53.0 deg, under the 55 deg row, because the loop gain there is 61 dB and its unity-gain frequency rose to 166 MHz. A 50% longer nulling resistor made it worse (47.8 deg). A Miller capacitor of 30 um on a side (1.3 pF against 1.0 pF) gave 62.1 deg at that point (loop bench at ss_cold, work tree), but it slowed the replica loop. In the chain the vtune step from 0.2 to 1.0 V at 460 ns first drops the output to about 15 mV for a nanosecond, then overshoots to about 0.6 V peak to peak. With 1.3 pF the swing was still falling from 245 to 215 mV in the high window 15 to 29 ns after the step at tt (117 to 139 mV at ff_hot), so the chain refused that window as unsteady, where 1.0 pF gave 235 to 223 mV and a figure. The capacitor stays at 1.0 pF and the stability row is open at ss_cold. Both effects come from the replica loop driving a load that the clamp takes over only partly (C1 in doc/design_review.rst).
+With the clamp-load replica the replica loop's phase margin at ss_cold, code 0 and vtune 0.2 V fell to 53.0 deg, under the 55 deg row, because the loop gain there is 61 dB and its unity-gain frequency rose to 166 MHz. A 50% longer nulling resistor made it worse (47.8 deg). A Miller capacitor of 30 um on a side (1.3 pF against 1.0 pF) gave 62.1 deg at that point (loop bench at ss_cold, work tree), but it slowed the replica loop. In the chain the vtune step from 0.2 to 1.0 V at 460 ns first drops the output to about 15 mV for a nanosecond, then overshoots to about 0.6 V peak to peak. With 1.3 pF the swing was still falling from 245 to 215 mV in the high window 15 to 29 ns after the step at tt (117 to 139 mV at ff_hot), so the chain refused that window as unsteady, where 1.0 pF gave 235 to 223 mV and a figure. The capacitor stays at 1.0 pF. The row is met since I_0 was raised (next note). Both effects come from the replica loop driving a load that the clamp takes over only partly (C1 in doc/design_review.rst).
+
+### Replica loop margin, second and third attempts
+
+At ss_cold, code 0 and vtune 0.2 V the replica loop has 61.0 dB of gain and crosses unity at 162 MHz, against 52.9 dB and 75 MHz at code 15 and vtune 1.0 V. The second attempt worked on the op-amp (loop bench at ss_cold, extracted multivibrator and replica, work tree). A second stage at twice its current (MN2 40 um, MP2 32 um) moved the crossover up to 264 MHz and gave 49.6 deg, a nulling resistor of half the length gave 13.5 deg, and 1.3 pF with the doubled second stage gave 54.5 deg. The crossover follows the second stage here, so more gm2 moved the crossover rather than the second pole.
+
+The loop gain is highest where the tail current is lowest, because the replica loads come nearest to saturation there, and at ss_cold the open-loop V-to-I gives almost nothing at vtune 0.2 V, since I_0 is reduced by a V_GS over the input resistor. The third attempt raised I_0 (MP0). The table gives the phase margin at that point and the chain's calibration at ff_hot, where the lowest code sets how far down calibration can go (extracted core, work tree; I_0 in branches of the beta multiplier).
+
+| I_0 | phase margin at ss_cold | chain at ff_hot: code, calibration window |
+|---|---|---|
+| 0.5 (before) | 52.3 deg | code 2, 3.99 GHz (the last CI run before this change) |
+| 0.575 | 56.8 deg | code 0, 4.14 GHz (3.4%) |
+| 0.6 | 58.2 deg | code 0, 4.19 GHz (4.6%) |
+| 0.65 | 60.9 deg | code 0, 4.28 GHz (7.1%) |
+| 0.7 | 63.5 deg | code 0, 4.38 GHz (9.5%) |
+| 0.8 | 68.2 deg | not run |
+| 1.0 | 75.6 deg | code 0, 4.94 GHz (23%) |
+
+I_0 is now 0.6 of a branch. That meets the stability row with 3 deg to spare, and it keeps calibration at ff_hot within 6%, but only at code 0, so ff_hot has no trim left below. A larger margin at ss_cold needs the V-to-I without a V_GS (F2). At tt, I_0 of 0.65 gave code 11 and a band of 2.27 to 5.55 GHz, and 1.0 gave code 5 and 2.60 to 5.13 GHz.
+
+### Start-up at the lowest tail current
+
+The startup row times the start at code 0 and vtune 0.2 V, where the core runs slowest. Before this attempt it took 31.0 ns at tt and 23.0 ns at ff_hot, and at ss_cold it gave no steady tone before the trim step at 45 ns (the last CI run before this change). About 14 ns of it is the hold that keeps sn at vdd until the replica loop has settled (see "Symmetric start after enable"). The startup bench gave these times in work-tree runs (extracted core).
+
+| I_0, hold resistor | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.5, 50 kohm (before) | 31.0 ns | no steady tone | 23.0 ns |
+| 0.5, 33 kohm | 25.7 ns | no steady tone | 15.2 ns |
+| 0.6, 33 kohm (now) | 23.6 ns | fewer than 8 cycles before 45 ns | 14.6 ns |
+| 0.7, 33 kohm | 22.3 ns | fewer than 8 cycles before 45 ns | 16.4 ns |
+| 0.8, 33 kohm | not run | 38.1 ns | 16.6 ns |
+| 1.0, 50 kohm | 23.0 ns | 34.4 ns | 19.5 ns |
+| 1.0, 33 kohm | 22.7 ns | 27.9 ns | not run |
+| 1.0, 25 kohm | 22.0 ns | 28.1 ns | not run |
+
+The shorter hold (33 kohm, release about 9 ns after en) is now the design, and every start stayed clean. At ss_cold only I_0 of one branch started the core in time, and that moves ff_hot calibration to 4.94 GHz (previous note), so the row stays open at ss_cold. With I_0 of 0.6 the core at ss_cold still stops after the vtune step from 0.6 to 0.2 V at code 8 (step_swing 0.004), where one branch kept 0.37 of its swing. Both point to the same cause as F2, too little tail current at the bottom of vtune at ss_cold.
 
 ### Output buffer bias for the power at 5.0 GHz
 
