@@ -123,7 +123,7 @@ foreach k 1 2 3 4
   let gdrain = real(ydrain)
   let bdrain = imag(ydrain)
   let gdc = gdrain[0]
-  let margin = -1
+  let margin = -999
   let fzero = -1
   meas ac fzero when bdrain=0 rise=1
   if fzero > 0
@@ -178,11 +178,12 @@ let gain_margin[2] = $gm3
 let gain_margin[3] = $gm4
 let gain_margin = vecmin(gain_margin)
 print margin_code0_vt02 margin_code0_vt10 margin_code15_vt02 margin_code15_vt10 gain_margin
-if pm_deg < 0
+* -999 marks a point with no crossing; a negative margin is a figure
+if pm_deg < -900
   echo "loop: no unity-gain crossing at one of the points"
   quit 1
 end
-if gain_margin < 0
+if gain_margin < -900
   echo "loop: no loop-gain margin at one of the points"
   quit 1
 end

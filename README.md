@@ -40,7 +40,7 @@ In the same run the loop bench printed a loop-gain margin of the balanced multiv
 
 ### Block benches
 
-The doubler bench was run at each corner outside CI on the extracted doubler in the work tree of commit 0ea8a82, with a 180 mV plate triangle and the buffer as it was before its output stage went from 40 to 36 times its reference (commit 0a0b149): 197.1, 143.5 and 94.6 mV into 50 ohm at 3.1, 4.0 and 5.0 GHz at tt, 184.9, 141.3 and 95.4 mV at ss_cold and 160.6, 113.8 and 74.0 mV at ff_hot, with doubler and buffer drawing 13.4 to 13.6 mA at tt. The prescaler bench (schematic, 50 mV peak from 1.5 kohm, a flip-flop on clk_div, work tree of commit 0da4acb) gives every clk_div period right from 3.1 GHz up to 6.9 GHz at tt, 6.05 GHz at ss_cold and 7.7 GHz at ff_hot, no clk_div edge from a still input at any of the three, 3.6 to 8.8 ns of settling after pre_en and 6.78 mA at tt. In 10 mismatch samples at tt every sample divides up to 6.0 GHz, one gives 3 wrong periods at 6.9 GHz, and four give 2 to 82 edges with the input still. The logic tests count 38 to 39, 50, 62 to 63 and 77 to 78 at 3.1, 4.0, 5.0 and 6.2 GHz over six start phases.
+The doubler bench was run at each corner outside CI on the extracted doubler, with a 180 mV plate triangle and the buffer as it was before its output stage went from 40 to 36 times its reference: 197.1, 143.5 and 94.6 mV into 50 ohm at 3.1, 4.0 and 5.0 GHz at tt, 184.9, 141.3 and 95.4 mV at ss_cold and 160.6, 113.8 and 74.0 mV at ff_hot, with doubler and buffer drawing 13.4 to 13.6 mA at tt. The prescaler bench (schematic, 50 mV peak from 1.5 kohm, a flip-flop on clk_div, run outside CI on the third CML attempt, the prescaler of the design) gives every clk_div period right from 3.1 GHz up to 6.9 GHz at tt, 6.05 GHz at ss_cold and 7.7 GHz at ff_hot, no clk_div edge from a still input at any of the three, 3.6 to 8.8 ns of settling after pre_en and 6.78 mA at tt. In 10 mismatch samples at tt every sample divides up to 6.0 GHz, one gives 3 wrong periods at 6.9 GHz, and four give 2 to 82 edges with the input still. The logic tests count 38 to 39, 50, 62 to 63 and 77 to 78 at 3.1, 4.0, 5.0 and 6.2 GHz over six start phases.
 
 ### Core layout
 
