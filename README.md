@@ -14,29 +14,29 @@ dartune is an inductorless VCO hard macro for the transmitter of an FM-UWB radio
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 7380d77 with an empty HOME, unless it says otherwise. In that run every row of signoff/dartune.toml simulates the extracted multivibrator, replica and doubler, with the V-to-I, op-amp, buffer and prescaler as schematics ("extracted core" below). The dartune configuration ended SIGNOFF FAIL on one item: the planted Miller-capacitor fault can catch nothing, because the stability row already misses at ss_cold without it. That item was added to signoff/pending after the run (dartune:faults:miller_cap), and every other miss of the run was listed there, so the same run would now end SIGNOFF OPEN. The core configuration ended SIGNOFF PASS (DRC, LVS, extraction, its three block rows and the planted layout fault), the own rule check found no violation in any drawn cell, and the run ended `83 passed, 1 failed`, the one failure being that dartune verdict. signoff/pending lists every row that is not met, with its reason.
+Every figure below comes from the whole `.ci/run` on a clean clone of commit a3027fe with an empty HOME, unless it says otherwise. In that run every row of signoff/dartune.toml simulates the extracted multivibrator, replica and doubler, with the V-to-I, op-amp, buffer and prescaler as schematics ("extracted core" below). It took 65.4 minutes (389 CPU-minutes) on 8 cores and ended `83 passed, 1 failed`. The one failure was the dartune verdict, because the loop bench quit on the negative phase margin that the planted Miller-capacitor fault causes instead of printing it (doc/failures.md). Commit e95c472 fixes that bench, and with the fault applied to a copy the loop bench at ss_cold now prints -1.5942 deg and misses the row. The whole CI of e95c472 had not ended when this was written. The core configuration ended SIGNOFF PASS, and the own rule check found no violation in any drawn cell. signoff/pending lists every row that is not met, with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | view | state |
 |---|---|---|---|---|---|---|
-| main_typ, calibrated band (chain.cover_pct) | at least 100% | 100% (band 2.00 to 5.70 GHz) | | | extracted core | met |
-| main_corners | at least 100% | 100% | refused: the low window gave irregular crossings, and the calibration window ran at 2.14 GHz | refused: the high window was still settling 15 to 29 ns after the vtune step (114 to 127 mV) | extracted core | pending |
-| tuning_low (chain.f_low_ghz) | at most 3.1 GHz | 2.00 GHz | no figure | no figure (2.21 GHz read from the wave) | extracted core | pending |
-| tuning_high (chain.f_high_ghz) | at least 5.0 GHz | 5.70 GHz | no figure (3.00 GHz read from the wave) | no figure | extracted core | pending |
-| calibration (chain.cal_err_pct) | at most 6% | 1.27% (code 14, 4.05 GHz) | no figure (2.14 GHz read from the wave) | no figure (3.99 GHz read from the wave) | extracted core | pending |
-| harmonics_3g1 (harm.sup_3g1_db) | at least 25 dB | 43.0 dB | no figure: the 4.0 and 5.0 GHz plateaus are out of reach and the deck stops | 40.7 dB | extracted core | pending |
+| main_typ, calibrated band (chain.cover_pct) | at least 100% | 100% (band 2.13 to 5.48 GHz) | | | extracted core | met |
+| main_corners | at least 100% | 100% | refused: the low window gave irregular crossings, and calibration ended at code 15 with 2.24 GHz | refused: the high window (5.71 GHz) was unsteady, its cycles from 107 to 119 mV | extracted core | pending |
+| tuning_low (chain.f_low_ghz) | at most 3.1 GHz | 2.13 GHz | no figure (0.91 GHz read from the wave) | no figure (2.45 GHz read from the wave) | extracted core | pending |
+| tuning_high (chain.f_high_ghz) | at least 5.0 GHz | 5.48 GHz | no figure (3.01 GHz read from the wave) | no figure (5.71 GHz read from the wave) | extracted core | pending |
+| calibration (chain.cal_err_pct) | at most 6% | 0.92% (code 11, 3.96 GHz) | no figure (2.24 GHz read from the wave) | no figure (code 0, 4.19 GHz read from the wave, 4.6%) | extracted core | pending |
+| harmonics_3g1 (harm.sup_3g1_db) | at least 25 dB | 43.0 dB | no figure: the 4.0 and 5.0 GHz plateaus are out of reach and the deck stops | 40.8 dB | extracted core | pending |
 | harmonics_5g0 (harm.sup_5g0_db) | at least 25 dB | 43.1 dB | as harmonics_3g1 | 39.4 dB | extracted core | pending |
-| harmonics_3g1_mismatch, 10 samples at tt | at least 25 dB | 28.4 to 40.0 dB, every sample over 25 dB | | | extracted core | met |
+| harmonics_3g1_mismatch, 10 samples at tt | at least 25 dB | 28.5 to 40.0 dB, every sample over 25 dB | | | extracted core | met |
 | harmonics_5g0_mismatch, 10 samples at tt | at least 25 dB | 23.0 to 39.0 dB, one sample of ten (sample 1) under 25 dB | | | extracted core | pending |
-| amplitude (harm.amp_min_mv) | at least 80 mV | 134.3 mV | as harmonics_3g1 | 67.2 mV | extracted core | pending |
-| power at 5.0 GHz (harm.power_5g0_mw) | at most 24 mW | 23.75 mW | | | extracted core | met |
-| stability (loop.pm_deg) | at least 55 deg | 87.9 deg | 52.3 deg (code 0, vtune 0.2 V) | 87.8 deg | extracted mvb and replica | pending |
-| startup (startup.startup_ns) | at most 30 ns | 31.0 ns (code 0 at vtune 0.2 V runs at 0.60 GHz) | no steady start, and the core stops after the vtune step from 0.6 to 0.2 V | 23.0 ns | extracted core | pending |
+| amplitude (harm.amp_min_mv) | at least 80 mV | 133.8 mV | as harmonics_3g1 | 66.4 mV | extracted core | pending |
+| power at 5.0 GHz (harm.power_5g0_mw) | at most 24 mW | 23.74 mW | | | extracted core | met |
+| stability (loop.pm_deg) | at least 55 deg | 87.8 deg | 58.2 deg (code 0, vtune 0.2 V) | 87.8 deg | extracted mvb and replica | met |
+| startup (startup.startup_ns) | at most 30 ns | 23.6 ns (code 0 at vtune 0.2 V runs at 0.70 GHz) | no figure: fewer than 8 cycles before the trim step at 45 ns | 14.6 ns | extracted core | pending |
 | model_agreement, logic rows | | not built | | | | pending |
-| phase_noise, stretch (pn.pn_1m_dbc, an estimate) | at most -75 dBc/Hz | -63.1 dBc/Hz (code 12) | -64.7 dBc/Hz (code 15) | -63.9 dBc/Hz (code 2) | extracted core | printed only |
+| phase_noise, stretch (pn.pn_1m_dbc, an estimate) | at most -75 dBc/Hz | -62.9 dBc/Hz (code 11) | -64.7 dBc/Hz (code 15) | -63.9 dBc/Hz (code 1) | extracted core | printed only |
 
-The harm plateaus ran within 1% of their names (3.105, 4.000 and 5.001 GHz at tt, 3.101, 3.989 and 4.986 GHz at ff_hot). At ff_hot the core now runs and calibrates, where the regeneration-pair core did not oscillate. At ss_cold the top of the tuning range stays near 3.0 GHz at the output, so nothing above it can be measured there (F2, C2 in doc/design_review.rst).
+The harm plateaus ran within 1% of their names (3.105, 3.999 and 5.000 GHz at tt, 3.101, 3.987 and 4.983 GHz at ff_hot). I_0 of the V-to-I is now 0.6 of a branch, which lifts the bottom of vtune at every corner. That meets the stability row at ss_cold, and with the shorter hold the start-up at tt and ff_hot, but ff_hot now calibrates at code 0 with no trim left below (doc/failures.md). At ss_cold the top of the tuning range stays near 3.0 GHz at the output, so nothing above it can be measured there (F2, C2 in doc/design_review.rst).
 
-In the same run the loop bench printed a loop-gain margin of the balanced multivibrator (F1) of 2.19 to 5.60 at tt, 2.04 to 3.71 at ss_cold and 1.74 to 2.05 at ff_hot over both ends of code and vtune, and on-side drops over vdd - vswref (R1) of 1.17 to 1.32 at tt and 1.12 to 1.19 at ff_hot (1.76 to 1.82 at ss_cold, C1), and the startup bench printed a lowest swing after a vtune step of 0.47, 0.00055 and 0.75 of the settled swing at tt, ss_cold and ff_hot (step_swing; the core stops at ss_cold), a multivibrator tail V_DS - V_DSsat at code 15 and vtune 1.0 V of -0.096 V at tt and -0.072 V at ff_hot (C3; no figure at ss_cold), and f_c at code 8 and 0.6 V of 1.71, 0.98 and 2.65 GHz at tt, ss_cold and ff_hot.
+In the same run the loop bench printed a loop-gain margin of the balanced multivibrator (F1) of 2.16 to 4.86 at tt, 2.04 to 3.44 at ss_cold and 1.70 to 3.29 at ff_hot over both ends of code and vtune, and on-side drops over vdd - vswref (R1) of 1.18 to 1.31 at tt and 1.13 to 1.19 at ff_hot (1.51 to 1.76 at ss_cold, C1). The startup bench printed a lowest swing after a vtune step of 0.59, 0.004 and 0.76 of the settled swing at tt, ss_cold and ff_hot (step_swing; the core stops at ss_cold), a multivibrator tail V_DS - V_DSsat at code 15 and vtune 1.0 V of -0.129, 0.142 and -0.077 V (C3), and f_c at code 8 and 0.6 V of 1.81, 0.89 and 2.78 GHz at tt, ss_cold and ff_hot.
 
 ### Block benches
 
@@ -48,7 +48,7 @@ The multivibrator, the replica and the doubler are drawn by layout/*.tcl on the 
 
 | cell | area | wiring capacitance | DRC, LVS, extraction | plot |
 |---|---|---|---|---|
-| dartune_mvb | 6347 um2 | 372.8 fF | pass | doc/dartune_mvb.png |
+| dartune_mvb | 6127 um2 | 372.8 fF in the run before the hold resistor was shortened, not read since | pass | doc/dartune_mvb.png |
 | dartune_replica | 2173 um2 | 121.6 fF | pass | doc/dartune_replica.png |
 | dartune_doubler | 27160 um2 | 721.9 fF | pass | doc/dartune_doubler.png |
 
@@ -79,7 +79,7 @@ Every miss is a row of signoff/pending (crossings). At ss with fast passives the
 
 ### Run time (R7)
 
-With the extracted multivibrator, replica and doubler a harm run takes about 14 CPU-minutes and the chain at tt about 26. The whole `.ci/run` above took 80.8 minutes (430 CPU-minutes) on 8 cores, far over the 30 minutes aimed at. The chain runs at the three corners took 26 to 27 minutes of analysis each.
+With the extracted multivibrator, replica and doubler a harm run takes about 14 CPU-minutes and the chain at tt about 26. The whole `.ci/run` above took 65.4 minutes (389 CPU-minutes) on 8 cores, far over the 30 minutes aimed at. The chain runs at the three corners took 26 to 27 minutes of analysis each.
 
 ## Using it
 

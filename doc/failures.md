@@ -417,3 +417,7 @@ The harm and pn decks run several short transients with alterparam and reset. Ea
 ### Alternate output cycles refused as an unsteady swing
 
 The frequency measure compared the swing of single output cycles. A doubled output whose 1st harmonic is 20 to 25 dB down has alternate cycles that differ by about 10%, so harm refused 7 of the 10 mismatch samples at tt although each held a steady tone. The measure now judges steadiness by groups of whole core periods (two output cycles each in harm and chain). Read again in this way, the waveforms of the last CI run give a figure in every sample (15.9 to 33.9 dB at 3.1 GHz, 12.5 to 30.5 dB at 5.0 GHz). At ss_cold the refusal stands, because the swing there still falls by a fifth to a third inside each plateau. The measure's tests hold a doubled output with alternate cycles unequal, refused cycle by cycle and read by pairs, and a growing doubled output refused by pairs.
+
+### A negative phase margin stopped the loop bench
+
+With the planted Miller-capacitor fault the replica loop at ss_cold, code 0 and vtune 0.2 V has -1.6 deg of phase margin. The loop bench took any negative pm_deg for its "no unity-gain crossing" mark and quit, so signoff saw an error instead of a missed row and did not count the fault as caught (CI run of commit a3027fe). The bench now marks a point with no crossing by -999, which it refuses, and prints a negative margin as a figure. Rerun with the fault applied to a copy, it printed -1.5942 deg and missed the row.
