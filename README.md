@@ -14,7 +14,7 @@ dartune is an inductorless VCO hard macro for the transmitter of an FM-UWB radio
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit a3027fe with an empty HOME, unless it says otherwise. In that run every row of signoff/dartune.toml simulates the extracted multivibrator, replica and doubler, with the V-to-I, op-amp, buffer and prescaler as schematics ("extracted core" below). It took 65.4 minutes (389 CPU-minutes) on 8 cores and ended `83 passed, 1 failed`. The one failure was the dartune verdict, because the loop bench quit on the negative phase margin that the planted Miller-capacitor fault causes instead of printing it (doc/failures.md). Commit e95c472 fixes that bench, and with the fault applied to a copy the loop bench at ss_cold now prints -1.5942 deg and misses the row. The whole CI of e95c472 had not ended when this was written. The core configuration ended SIGNOFF PASS, and the own rule check found no violation in any drawn cell. signoff/pending lists every row that is not met, with its reason.
+Every figure below comes from the whole `.ci/run` on a clean clone of commit a3027fe with an empty HOME, unless it says otherwise. In that run every row of signoff/dartune.toml simulates the extracted multivibrator, replica and doubler, with the V-to-I, op-amp, buffer and prescaler as schematics ("extracted core" below). It took 65.4 minutes (389 CPU-minutes) on 8 cores and ended `83 passed, 1 failed`. The one failure was the dartune verdict, because the loop bench quit on the negative phase margin that the planted Miller-capacitor fault causes instead of printing it (doc/failures.md). Commit e95c472 fixes that bench, and with the fault applied to a copy the loop bench at ss_cold now prints -1.5942 deg and misses the row. The whole `.ci/run` of e95c472 on a clean clone (empty HOME) then took 72.9 minutes (425 CPU-minutes) and ended `83 passed, 0 failed`: the dartune configuration SIGNOFF OPEN with the fault caught, the core SIGNOFF PASS. The core configuration ended SIGNOFF PASS, and the own rule check found no violation in any drawn cell. signoff/pending lists every row that is not met, with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | view | state |
 |---|---|---|---|---|---|---|
