@@ -44,15 +44,15 @@ The doubler bench was run at each corner outside CI on the extracted doubler, wi
 
 ### Core layout
 
-The multivibrator, the replica and the doubler are drawn by layout/*.tcl on the kit's Magic device generators as multi-finger strips that share their diffusion, each strip in its own guard ring. Matched devices are interleaved in common centroid with dummies at the row ends, the multivibrator's clamps sit between its switches in the same row, and its timing capacitor is two cross-coupled cap_cmim halves side by side. Every row of signoff/dartune.toml simulates the three cells extracted. The figures below are from `signoff run signoff/core.toml` in the CI run above (extracted layout).
+The multivibrator, the replica and the doubler are drawn by layout/*.tcl on the kit's Magic device generators as multi-finger strips that share their diffusion, each strip in its own guard ring. Matched devices are interleaved in common centroid with dummies at the row ends, the multivibrator's clamps sit between its switches in the same row, and its timing capacitor is two cross-coupled cap_cmim halves side by side. Every row of signoff/dartune.toml simulates the three cells extracted. The figures below are from `signoff run signoff/core.toml` in the whole CI run of commit e95c472 (extracted layout).
 
 | cell | area | wiring capacitance | DRC, LVS, extraction | plot |
 |---|---|---|---|---|
-| dartune_mvb | 6127 um2 | 372.8 fF in the run before the hold resistor was shortened, not read since | pass | doc/dartune_mvb.png |
+| dartune_mvb | 6127 um2 | 366.7 fF | pass | doc/dartune_mvb.png |
 | dartune_replica | 2173 um2 | 121.6 fF | pass | doc/dartune_replica.png |
 | dartune_doubler | 27160 um2 | 721.9 fF | pass | doc/dartune_doubler.png |
 
-Each multivibrator drain now carries about 50 fF of wiring and each plate 51 to 62 fF, against about 190 and 150 to 163 fF in the first, single-finger drawing. In the same run the core's own rows gave a 2f at dbl of 71.0 to 100.1 mV (at least 50), a plate drive of 306.6 to 343.1 mV at code 8 (at least 100), and the replica drain within 0.21 to 0.56 mV of vswref (at most 10).
+Each multivibrator drain now carries about 50 fF of wiring and each plate 51 to 62 fF, against about 190 and 150 to 163 fF in the first, single-finger drawing. In the same run the core's own rows gave a 2f at dbl of 71.0 to 100.1 mV (at least 50), a plate drive of 307.0 to 344.2 mV at code 8 (at least 100), and the replica drain within 0.01 to 0.43 mV of vswref (at most 10).
 
 ![dartune_mvb](doc/dartune_mvb.png) ![dartune_replica](doc/dartune_replica.png) ![dartune_doubler](doc/dartune_doubler.png)
 
