@@ -457,6 +457,12 @@ quasi-static estimates. The loop, startup, chain, harm and pn benches were not p
      - minor
      - With C1. Open.
      - the doubler bench at 320 mV drive; harm
+   * - C7
+     - The loop bench's choke break took the op-amp input's load off vrep, so it read
+       58.2 deg at ss_cold where the loop had 51.6.
+     - serious
+     - Double injection in the loop bench. Op-amp pair 2u/0.5u, RZ 2.9 kohm. Fixed.
+     - loop.pm_deg at five points
 
 The same runs found the replica loop holding vrep within 1.5 mV of vswref everywhere but at
 ss_cold and code 0 (10 mV at 42 ns), the core oscillating at all nine points with a steady peak,

@@ -59,13 +59,13 @@ C {sg13g2_pr/rppd.sym} 0 240 0 0 {name=RS w=0.5e-6 l=10e-6 model=rppd body=vss s
 C {lab_pin.sym} 0 210 0 0 {name=l31 lab=tla}
 C {lab_pin.sym} 0 270 0 0 {name=l32 lab=tlb}
 T {5k degeneration halves gm1 and keeps the slew} -40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 240 0 0 {name=MNA l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 240 0 0 {name=MNA l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 210 0 1 {name=l33 lab=da}
 C {lab_pin.sym} 220 240 0 0 {name=l34 lab=inn}
 C {lab_pin.sym} 260 270 0 1 {name=l35 lab=tla}
 C {lab_pin.sym} 260 240 0 1 {name=l36 lab=vss}
-T {NMOS pair, inputs near 0.8 V} 200 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 240 0 0 {name=MNB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS pair, inputs near 0.8 V, small gate on the replica drain} 200 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 240 0 0 {name=MNB l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 210 0 1 {name=l37 lab=o1}
 C {lab_pin.sym} 460 240 0 0 {name=l38 lab=inp}
 C {lab_pin.sym} 500 270 0 1 {name=l39 lab=tlb}
@@ -98,10 +98,10 @@ C {lab_pin.sym} 1660 240 0 0 {name=l58 lab=nb}
 C {lab_pin.sym} 1700 270 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1700 240 0 1 {name=l60 lab=vss}
 T {sink 2.5x the bias} 1640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=RZ w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=RZ w=0.5e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 450 0 0 {name=l61 lab=o1}
 C {lab_pin.sym} 0 510 0 0 {name=l62 lab=cz}
-T {nulling resistor} -40 530 0 0 0.2 0.2 {}
+T {2.9k, zero near the replica drain pole} -40 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 240 480 0 0 {name=CC model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 240 450 0 0 {name=l63 lab=cz}
 C {lab_pin.sym} 240 510 0 0 {name=l64 lab=out}

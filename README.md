@@ -29,12 +29,12 @@ Every figure below comes from the whole `.ci/run` on a clean clone of commit a30
 | harmonics_5g0_mismatch, 10 samples at tt | at least 25 dB | 23.0 to 39.0 dB, one sample of ten (sample 1) under 25 dB | | | extracted core | pending |
 | amplitude (harm.amp_min_mv) | at least 80 mV | 133.8 mV | as harmonics_3g1 | 66.4 mV | extracted core | pending |
 | power at 5.0 GHz (harm.power_5g0_mw) | at most 24 mW | 23.74 mW | | | extracted core | met |
-| stability (loop.pm_deg) | at least 55 deg | 87.8 deg | 58.2 deg (code 0, vtune 0.2 V) | 87.8 deg | extracted mvb and replica | met |
+| stability (loop.pm_deg) | at least 55 deg | 100.9 deg | 74.4 deg (code 15, vtune 0.2 V) | 95.9 deg | extracted core | met |
 | startup (startup.startup_ns) | at most 30 ns | 23.6 ns (code 0 at vtune 0.2 V runs at 0.70 GHz) | no figure: fewer than 8 cycles before the trim step at 45 ns | 14.6 ns | extracted core | pending |
 | model_agreement, logic rows | | not built | | | | pending |
 | phase_noise, stretch (pn.pn_1m_dbc, an estimate) | at most -75 dBc/Hz | -62.9 dBc/Hz (code 11) | -64.7 dBc/Hz (code 15) | -63.9 dBc/Hz (code 1) | extracted core | printed only |
 
-The harm plateaus ran within 1% of their names (3.105, 3.999 and 5.000 GHz at tt, 3.101, 3.987 and 4.983 GHz at ff_hot). I_0 of the V-to-I is now 0.6 of a branch, which lifts the bottom of vtune at every corner. That meets the stability row at ss_cold, and with the shorter hold the start-up at tt and ff_hot, but ff_hot now calibrates at code 0 with no trim left below (doc/failures.md). At ss_cold the top of the tuning range stays near 3.0 GHz at the output, so nothing above it can be measured there (F2, C2 in doc/design_review.rst).
+The harm plateaus ran within 1% of their names (3.105, 3.999 and 5.000 GHz at tt, 3.101, 3.987 and 4.983 GHz at ff_hot). I_0 of the V-to-I is 0.6 of a branch, which lifts the bottom of vtune at every corner. With the shorter hold that meets the start-up row at tt and ff_hot, but ff_hot calibrates at code 0 with no trim left below (doc/failures.md). The replica loop's margin comes from the op-amp, whose nulling resistor puts a zero near the pole of the replica drain, and the loop bench reads it by double injection at the op-amp's input, so every load stays in place. At ss_cold the top of the tuning range stays near 3.0 GHz at the output, so nothing above it can be measured there (F2, C2 in doc/design_review.rst).
 
 In the same run the loop bench printed a loop-gain margin of the balanced multivibrator (F1) of 2.16 to 4.86 at tt, 2.04 to 3.44 at ss_cold and 1.70 to 3.29 at ff_hot over both ends of code and vtune, and on-side drops over vdd - vswref (R1) of 1.18 to 1.31 at tt and 1.13 to 1.19 at ff_hot (1.51 to 1.76 at ss_cold, C1). The startup bench printed a lowest swing after a vtune step of 0.59, 0.004 and 0.76 of the settled swing at tt, ss_cold and ff_hot (step_swing; the core stops at ss_cold), a multivibrator tail V_DS - V_DSsat at code 15 and vtune 1.0 V of -0.129, 0.142 and -0.077 V (C3), and f_c at code 8 and 0.6 V of 1.81, 0.89 and 2.78 GHz at tt, ss_cold and ff_hot.
 
@@ -58,18 +58,18 @@ Each multivibrator drain now carries about 50 fF of wiring and each plate 51 to 
 
 ### Crossings (outside CI)
 
-`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (benches/crossings.toml), from the schematics. The loop and startup columns were run on the design as it now stands (work tree of this change, I_0 of 0.6 of a branch and the 33 kohm hold). The prescaler and doubler columns are older, run on the CML prescaler and the redrawn doubler's schematic with the buffer before its output stage went from 40 to 36 times its reference, and neither block has changed since apart from that buffer stage. step_swing is the lowest swing after the vtune step from 0.6 to 0.2 V at code 8 over the settled swing.
+`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (benches/crossings.toml), from the schematics. The loop and startup columns were run on the design as it now stands (work tree of the change that gave the op-amp its 2u/0.5u input pair and 2.9 kohm nulling resistor), with the loop bench's double injection. The prescaler and doubler columns are older, run on the CML prescaler and the redrawn doubler's schematic with the buffer before its output stage went from 40 to 36 times its reference, and neither block has changed since apart from that buffer stage. step_swing is the lowest swing after the vtune step from 0.6 to 0.2 V at code 8 over the settled swing.
 
 | crossing | loop: pm_deg | startup: startup_ns, step_swing | doubler: 2f into 50 ohm at 3.1 / 5.0 GHz | prescaler: wrong periods at 3.1 / 4.0 / 5.0 / 6.0 GHz and at the top frequency, still edges |
 |---|---|---|---|---|
-| ss, 1.32 V, -20 C | 96.6 | 32.3 ns (miss), 0.90 | 327.8 / 225.9 mV | 0 / 0 / 0 / 0, 0 at 7.7 GHz, 0 |
-| ss, 1.08 V, 85 C | 73.4 | 34.3 ns (miss), 0.008 (core stops) | 130.8 / 72.9 mV (miss) | 0 / 0 / 0 / 5, 8 at 6.05 GHz, 0 (miss) |
-| ff, 1.08 V, 85 C | 83.1 | 16.1 ns, 0.48 | 109.3 / 64.7 mV (miss) | 0 / 0 / 0 / 0, 0 at 6.05 GHz, 0 |
-| ff, 1.32 V, -20 C | 92.3 | 16.4 ns, 0.93 | 290.4 / 198.1 mV | 0 / 0 / 0 / 0, 0 at 7.7 GHz, 0 |
-| ss with fast rppd and cap_cmim, 1.08 V, -20 C | 50.3 (miss) | fewer than 8 cycles before the trim step (miss), 0.0001 (core stops) | 162.9 / 110.1 mV | 30 / 39 / 49 / 59, 59 at 6.05 GHz, 0 (no division) |
-| ff with slow rppd and cap_cmim, 1.32 V, 85 C | 92.1 | 22.6 ns, 0.85 | 179.5 / 93.2 mV | 0 / 0 / 0 / 0, 0 at 7.7 GHz, 2 (miss) |
+| ss, 1.32 V, -20 C | 109.7 | 34.0 ns (miss), 0.87 | 327.8 / 225.9 mV | 0 / 0 / 0 / 0, 0 at 7.7 GHz, 0 |
+| ss, 1.08 V, 85 C | 89.4 | 34.5 ns (miss), 0.15 | 130.8 / 72.9 mV (miss) | 0 / 0 / 0 / 5, 8 at 6.05 GHz, 0 (miss) |
+| ff, 1.08 V, 85 C | 91.4 | 18.8 ns, 0.63 | 109.3 / 64.7 mV (miss) | 0 / 0 / 0 / 0, 0 at 6.05 GHz, 0 |
+| ff, 1.32 V, -20 C | 98.0 | 16.4 ns, 0.93 | 290.4 / 198.1 mV | 0 / 0 / 0 / 0, 0 at 7.7 GHz, 0 |
+| ss with fast rppd and cap_cmim, 1.08 V, -20 C | 69.9 | fewer than 8 cycles before the trim step (miss), 0.002 (core stops) | 162.9 / 110.1 mV | 30 / 39 / 49 / 59, 59 at 6.05 GHz, 0 (no division) |
+| ff with slow rppd and cap_cmim, 1.32 V, 85 C | 96.8 | 22.6 ns, 0.88 | 179.5 / 93.2 mV | 0 / 0 / 0 / 0, 0 at 7.7 GHz, 2 (miss) |
 
-At ff with slow passives the loop bench's loop-gain margin of the balanced multivibrator is 1.48 at code 0 and vtune 0.2 V, just under the 1.5 aimed for in F1 (2.6 to 2.9 elsewhere). The ss misses share the cause of the ss_cold start-up row, too little tail current at the bottom of vtune (F2).
+At ff with slow passives the loop bench's loop-gain margin of the balanced multivibrator is 1.499 at code 0 and vtune 0.2 V, just under the 1.5 aimed for in F1 (2.66 to 2.93 at the other ends). The ss misses share the cause of the ss_cold start-up row, too little tail current at the bottom of vtune (F2).
 
 Every miss is a row of signoff/pending (crossings). At ss with fast passives the limiter and clock driver work, but the dividers swing too little to toggle. Larger divider tails brought the dividers back there, though 6.05 GHz still gave 6 wrong periods, and made them run free from a still input at ss_cold, so they did not go into the design (doc/failures.md).
 

@@ -46,7 +46,7 @@ The replica loop has settled by then, so the oscillator starts from a large, kno
 
 The op-amp output parked at a rail had to slew 0.4 to 0.8 V through the Miller capacitor.
 A long, narrow input pair also starved the tail at the 0.8 V input level.
-The pair is now 4 um by 1 um with split tails and 5 kOhm source degeneration.
+The pair became 4 um by 1 um with split tails and 5 kOhm source degeneration, and later 2 um by 0.5 um at the same W/L ("Replica loop margin read through a choke").
 Stage 1 and the output park low, and a PMOS in the source of the second stage keeps it off while en is low.
 The output comes up within about 3 ns of enable.
 
@@ -167,7 +167,7 @@ The next step is a V-to-I whose current carries no V_GS, with a slow tuning path
 
 ### Replica loop margin with the clamp load
 
-With the clamp-load replica the replica loop's phase margin at ss_cold, code 0 and vtune 0.2 V fell to 53.0 deg, under the 55 deg row, because the loop gain there is 61 dB and its unity-gain frequency rose to 166 MHz. A 50% longer nulling resistor made it worse (47.8 deg). A Miller capacitor of 30 um on a side (1.3 pF against 1.0 pF) gave 62.1 deg at that point (loop bench at ss_cold, work tree), but it slowed the replica loop. In the chain the vtune step from 0.2 to 1.0 V at 460 ns first drops the output to about 15 mV for a nanosecond, then overshoots to about 0.6 V peak to peak. With 1.3 pF the swing was still falling from 245 to 215 mV in the high window 15 to 29 ns after the step at tt (117 to 139 mV at ff_hot), so the chain refused that window as unsteady, where 1.0 pF gave 235 to 223 mV and a figure. The capacitor stays at 1.0 pF. The row is met since I_0 was raised (next note). Both effects come from the replica loop driving a load that the clamp takes over only partly (C1 in doc/design_review.rst).
+With the clamp-load replica the replica loop's phase margin at ss_cold, code 0 and vtune 0.2 V fell to 53.0 deg, under the 55 deg row, because the loop gain there is 61 dB and its unity-gain frequency rose to 166 MHz. A 50% longer nulling resistor made it worse (47.8 deg). A Miller capacitor of 30 um on a side (1.3 pF against 1.0 pF) gave 62.1 deg at that point (loop bench at ss_cold, work tree), but it slowed the replica loop. In the chain the vtune step from 0.2 to 1.0 V at 460 ns first drops the output to about 15 mV for a nanosecond, then overshoots to about 0.6 V peak to peak. With 1.3 pF the swing was still falling from 245 to 215 mV in the high window 15 to 29 ns after the step at tt (117 to 139 mV at ff_hot), so the chain refused that window as unsteady, where 1.0 pF gave 235 to 223 mV and a figure. The capacitor stays at 1.0 pF. Every margin in this note and the next was read through the loop bench's old choke break, which read about 6 deg high at ss_cold ("Replica loop margin read through a choke"). Both effects come from the replica loop driving a load that the clamp takes over only partly (C1 in doc/design_review.rst).
 
 ### Replica loop margin, second and third attempts
 
@@ -175,7 +175,7 @@ At ss_cold, code 0 and vtune 0.2 V the replica loop has 61.0 dB of gain and cros
 
 The loop gain is highest where the tail current is lowest, because the replica loads come nearest to saturation there, and at ss_cold the open-loop V-to-I gives almost nothing at vtune 0.2 V, since I_0 is reduced by a V_GS over the input resistor. The third attempt raised I_0 (MP0). The table gives the phase margin at that point and the chain's calibration at ff_hot, where the lowest code sets how far down calibration can go (extracted core, work tree; I_0 in branches of the beta multiplier).
 
-| I_0 | phase margin at ss_cold | chain at ff_hot: code, calibration window |
+| I_0 | phase margin at ss_cold (choke break) | chain at ff_hot: code, calibration window |
 |---|---|---|
 | 0.5 (before) | 52.3 deg | code 2, 3.99 GHz (the last CI run before this change) |
 | 0.575 | 56.8 deg | code 0, 4.14 GHz (3.4%) |
@@ -185,7 +185,32 @@ The loop gain is highest where the tail current is lowest, because the replica l
 | 0.8 | 68.2 deg | not run |
 | 1.0 | 75.6 deg | code 0, 4.94 GHz (23%) |
 
-I_0 is now 0.6 of a branch. That meets the stability row with 3 deg to spare, and it keeps calibration at ff_hot within 6%, but only at code 0, so ff_hot has no trim left below. A larger margin at ss_cold needs the V-to-I without a V_GS (F2). At tt, I_0 of 0.65 gave code 11 and a band of 2.27 to 5.55 GHz, and 1.0 gave code 5 and 2.60 to 5.13 GHz.
+I_0 is now 0.6 of a branch. Its 58.2 deg came through the choke break, and with the op-amp input's load kept on the replica drain the same circuit has 51.6 deg, so I_0 alone did not meet the row. It keeps calibration at ff_hot within 6%, but only at code 0, so ff_hot has no trim left below. A larger margin at ss_cold needs the V-to-I without a V_GS (F2). At tt, I_0 of 0.65 gave code 11 and a band of 2.27 to 5.55 GHz, and 1.0 gave code 5 and 2.60 to 5.13 GHz.
+
+### Replica loop margin read through a choke
+
+The loop bench opened the replica loop with a 1 GH choke between the replica drain and the op-amp input and drove the input through a 1 GF capacitor. At AC the choke took the op-amp's input gate (4 um by 1 um, about 19 fF at ss_cold) off vrep. At ss_cold, code 0 and vtune 0.2 V vrep is a high-impedance node, because the loads come near saturation and the clamp hardly conducts, so its pole sat near the 133 MHz crossover. The bench read 58.2 deg there where the loop had 51.6 deg, and the row was passed by the way the loop was opened.
+
+The bench now breaks the loop at the op-amp's non-inverting input by Middlebrook's double injection. One AC run drives a voltage source in series there (Tv), one drives a current into the op-amp side (Ti), and T = (Tv Ti - 1)/(Tv + Ti + 2) keeps the loads of both sides in place. The loop is a balanced copy of the whole analog IP with the buffer, the prescaler, the wire loads and the output network, read at codes 0 and 15 at vtune 0.2 and 1.0 V and at code 8 and 0.6 V.
+
+The fix is in the op-amp. The input pair is 2 um by 0.5 um at the same W/L, a quarter of the gate area on vrep, and the nulling resistor is 5.5 um (2.9 kohm against 2.2 kohm), which puts the left-half-plane zero near the replica-drain pole. The table gives the worst margin of the five points, from the AC part of the bench in a scratch deck (extracted multivibrator, replica and doubler, the rest schematics, work tree). At ss with fast rppd and cap_cmim the nulling resistor is lowest against 1/gm2, so that crossing gains most from the longer resistor.
+
+| op-amp | ss_cold | ss, fast passives, 1.08 V, -20 C |
+|---|---|---|
+| RZ 4 um, pair 4u/1u (before) | 52.4 deg | 34.3 deg |
+| RZ 3 um | 35.9 deg | 20.6 deg |
+| RZ 6 um | 56.5 deg | 53.3 deg |
+| RZ 8 um | 29.4 deg | 50.4 deg |
+| RS 20 um (gm1 lower) | 56.8 deg | 39.7 deg |
+| CC 30 um (1.3 pF) | 61.2 deg | 44.5 deg |
+| pair 2u/0.5u | 61.5 deg | 44.2 deg |
+| pair 2u/0.5u, RZ 5 um | 77.6 deg | 58.0 deg |
+| pair 2u/0.5u, RZ 5.5 um (now) | 74.2 deg | 64.8 deg |
+| pair 2u/0.5u, RZ 6 um | 67.2 deg | 72.6 deg |
+
+A longer resistor alone moves the crossover up, so code 15 at vtune 0.2 V loses (29.4 deg with 8 um). The 50% longer resistor that read 47.8 deg through the choke on the core of the first note above has 56.5 deg on this core. In the same scratch deck the design now has 81.6 deg at tt, 1.08 V and -20 C (65.5 before). With the planted Miller-capacitor fault (0.22 pF) it has 31.9 deg at ss_cold.
+
+The op-amp change leaves every DC point as it was (f_c at code 8 and 0.6 V 1.81 GHz at tt and 2.79 GHz at ff_hot, startup bench), so it moves only the loop's dynamics. In work-tree runs of the extracted core the startup bench gave 25.2 ns at tt (23.6 before) and 14.6 ns at ff_hot, and at ss_cold still fewer than 8 cycles before the trim step, and after the vtune step from 0.6 to 0.2 V the swing fell to 0.033 of its settled value (step_swing, 0.004 before), which the bench counts as a stop. The chain at tt calibrated at code 13 (4.17 GHz, 4.29%, band 2.26 to 5.69 GHz) where the last CI run gave code 11 and 0.92%. The logic's count windows start on the trim step itself, so each count holds the loop's settling after the step. Why the code moved by two was not separated in a run. At ff_hot it calibrated at code 0 with 4.19 GHz read from the wave (4.7%), and the high window was again refused as unsteady (cycles from 108 to 122 mV).
 
 ### Start-up at the lowest tail current
 
