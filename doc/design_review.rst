@@ -463,6 +463,12 @@ quasi-static estimates. The loop, startup, chain, harm and pn benches were not p
      - serious
      - Double injection in the loop bench. Op-amp pair 2u/0.5u, RZ 2.9 kohm. Fixed.
      - loop.pm_deg at five points
+   * - C8
+     - The README gave no vtune range, showed the calibration miss only at slow process,
+       and did not say that the code is held over temperature and supply.
+     - minor
+     - Stated in the README and signoff/pending.
+     - documents only
 
 The same runs found the replica loop holding vrep within 1.5 mV of vswref everywhere but at
 ss_cold and code 0 (10 mV at 42 ns), the core oscillating at all nine points with a steady peak,

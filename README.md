@@ -1,6 +1,6 @@
 # dartune
 
-dartune is an inductorless VCO hard macro for the transmitter of an FM-UWB radio, in IHP SG13G2 with 1.2 V sg13_lv devices. A source-coupled relaxation multivibrator runs near 2 GHz on trimmed triode PMOS loads with a diode clamp on each drain, and an unbalanced MOS Gilbert cell doubles it into the 3.1 to 5.0 GHz band. The doubler is a squarer driven by the triangle on the multivibrator's timing capacitor, so its output carries the 2nd harmonic and cancels the 1st and 3rd. An open-drain buffer drives 50 ohm through an off-chip choke. At start-up a small SystemVerilog state machine counts the divided output against a 100 MHz reference and trims the tail current so that the band sits around 4.0 GHz.
+dartune is an inductorless VCO hard macro for the transmitter of an FM-UWB radio, in IHP SG13G2 with 1.2 V sg13_lv devices. A source-coupled relaxation multivibrator runs near 2 GHz on trimmed triode PMOS loads with a diode clamp on each drain, and an unbalanced MOS Gilbert cell doubles it into the 3.1 to 5.0 GHz band. The doubler is a squarer driven by the triangle on the multivibrator's timing capacitor, so its output carries the 2nd harmonic and cancels the 1st and 3rd. An open-drain buffer drives 50 ohm through an off-chip choke. At start-up a small SystemVerilog state machine counts the divided output against a 100 MHz reference and trims the tail current so that the band sits around 4.0 GHz. vtune is driven from 0.2 to 1.0 V, and calibration runs at 0.6 V. Below 0.2 V the core can stop at the slow corner. The code is found once after reset and then held. It does not follow temperature or supply, so the band holds only near the conditions of the calibration, and the macro must be reset to calibrate again after a change (a code found at 27 C and 1.2 V loses the top of the band at -20 C and 1.08 V).
 
 ```
  vtune ─►┌──────┐ vtail  ┌───────────────┐ sp/sn  ┌─────────┐ dbl ┌────────┐ rf_out ─► pad ─ choke(Q10) ─ vdd
@@ -34,7 +34,7 @@ Every figure below comes from the whole `.ci/run` on a clean clone of commit a30
 | model_agreement, logic rows | | not built | | | | pending |
 | phase_noise, stretch (pn.pn_1m_dbc, an estimate) | at most -75 dBc/Hz | -62.9 dBc/Hz (code 11) | -64.7 dBc/Hz (code 15) | -63.9 dBc/Hz (code 1) | extracted core | printed only |
 
-The harm plateaus ran within 1% of their names (3.105, 3.999 and 5.000 GHz at tt, 3.101, 3.987 and 4.983 GHz at ff_hot). I_0 of the V-to-I is 0.6 of a branch, which lifts the bottom of vtune at every corner. With the shorter hold that meets the start-up row at tt and ff_hot, but ff_hot calibrates at code 0 with no trim left below (doc/failures.md). The replica loop's margin comes from the op-amp, whose nulling resistor puts a zero near the pole of the replica drain, and the loop bench reads it by double injection at the op-amp's input, so every load stays in place. At ss_cold the top of the tuning range stays near 3.0 GHz at the output, so nothing above it can be measured there (F2, C2 in doc/design_review.rst).
+The harm plateaus ran within 1% of their names (3.105, 3.999 and 5.000 GHz at tt, 3.101, 3.987 and 4.983 GHz at ff_hot). I_0 of the V-to-I is 0.6 of a branch, which lifts the bottom of vtune at every corner. With the shorter hold that meets the start-up row at tt and ff_hot, but ff_hot calibrates at code 0 with no trim left below (doc/failures.md). The replica loop's margin comes from the op-amp, whose nulling resistor puts a zero near the pole of the replica drain, and the loop bench reads it by double injection at the op-amp's input, so every load stays in place. At ss_cold the top of the tuning range stays near 3.0 GHz at the output, so nothing above it can be measured there (F2, C2 in doc/design_review.rst). At typical process, 1.08 V and -20 C calibration also ends at code 15 short of 4.0 GHz, and the band's top stays under 5.0 GHz (F2).
 
 In the same run the loop bench printed a loop-gain margin of the balanced multivibrator (F1) of 2.16 to 4.86 at tt, 2.04 to 3.44 at ss_cold and 1.70 to 3.29 at ff_hot over both ends of code and vtune, and on-side drops over vdd - vswref (R1) of 1.18 to 1.31 at tt and 1.13 to 1.19 at ff_hot (1.51 to 1.76 at ss_cold, C1). The startup bench printed a lowest swing after a vtune step of 0.59, 0.004 and 0.76 of the settled swing at tt, ss_cold and ff_hot (step_swing; the core stops at ss_cold), a multivibrator tail V_DS - V_DSsat at code 15 and vtune 1.0 V of -0.129, 0.142 and -0.077 V (C3), and f_c at code 8 and 0.6 V of 1.81, 0.89 and 2.78 GHz at tt, ss_cold and ff_hot.
 
@@ -69,7 +69,7 @@ Each multivibrator drain now carries about 50 fF of wiring and each plate 51 to 
 | ss with fast rppd and cap_cmim, 1.08 V, -20 C | 69.9 | fewer than 8 cycles before the trim step (miss), 0.002 (core stops) | 162.9 / 110.1 mV | 30 / 39 / 49 / 59, 59 at 6.05 GHz, 0 (no division) |
 | ff with slow rppd and cap_cmim, 1.32 V, 85 C | 96.8 | 22.6 ns, 0.88 | 179.5 / 93.2 mV | 0 / 0 / 0 / 0, 0 at 7.7 GHz, 2 (miss) |
 
-At ff with slow passives the loop bench's loop-gain margin of the balanced multivibrator is 1.499 at code 0 and vtune 0.2 V, just under the 1.5 aimed for in F1 (2.66 to 2.93 at the other ends). The ss misses share the cause of the ss_cold start-up row, too little tail current at the bottom of vtune (F2).
+At ff with slow passives the loop bench's loop-gain margin of the balanced multivibrator is 1.499 at code 0 and vtune 0.2 V, just under the 1.5 aimed for in F1 (2.66 to 2.93 at the other ends). The ss misses share the cause of the ss_cold start-up row, too little tail current at the bottom of vtune (F2). Typical process at 1.08 V and -20 C is not one of the crossings above, and there calibration also ends at code 15 short of 4.0 GHz and the band's top stays under 5.0 GHz, for the same cause (F2).
 
 Every miss is a row of signoff/pending (crossings). At ss with fast passives the limiter and clock driver work, but the dividers swing too little to toggle. Larger divider tails brought the dividers back there, though 6.05 GHz still gave 6 wrong periods, and made them run free from a still input at ss_cold, so they did not go into the design (doc/failures.md).
 
