@@ -185,8 +185,8 @@ items are also rows of signoff/pending, and doc/failures.md keeps the attempts.
        2.72 GHz at tt, ss_cold and ff_hot, but neither went into the design (F1, W1).
        The clamp-load core kept the open-loop V-to-I. With I_0 raised to 0.6 of a
        branch for the replica loop's margin, its f_c at code 8 and 0.6 V is 0.89,
-       1.81 and 2.78 GHz at ss_cold, tt and ff_hot (startup bench, CI run of commit
-       a3027fe), so ff_hot calibrates at code 0 and ss_cold at code 15 (C2).
+       1.81 and 2.79 GHz at ss_cold, tt and ff_hot (startup bench, CI run of commit
+       8756624), so ff_hot calibrates at code 0 and ss_cold at code 15 (C2).
      - chain at every corner; a code sweep at vtune 0.6 V (not built yet)
    * - F3
      - The self-biased inverter chain of the prescaler cannot work at 1.08 V and
@@ -239,8 +239,8 @@ items are also rows of signoff/pending, and doc/failures.md keeps the attempts.
        27 ns. A second attempt (a diode return and timed straps) settled in 11.6 to
        11.9 ns but cost 5 to 18% of the 2f and did not go into the design
        (doc/failures.md). The startup bench times the start at code 0 and vtune
-       0.2 V only, where the core is steady 23.6 and 14.6 ns after en at tt and
-       ff_hot and not within 45 ns at ss_cold (CI run of commit a3027fe). At code 15 and vtune 1.0 V it only needs the core running by
+       0.2 V only, where the core is steady 25.2 and 14.6 ns after en at tt and
+       ff_hot and not within 45 ns at ss_cold (CI run of commit 8756624). At code 15 and vtune 1.0 V it only needs the core running by
        19 ns, and it now steps vtune from 0.6 V to 0.2 and 1.0 V at code 8.
      - startup at every corner; the doubler bench's settling figure
    * - F8

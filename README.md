@@ -14,29 +14,29 @@ dartune is an inductorless VCO hard macro for the transmitter of an FM-UWB radio
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit a3027fe with an empty HOME, unless it says otherwise. In that run every row of signoff/dartune.toml simulates the extracted multivibrator, replica and doubler, with the V-to-I, op-amp, buffer and prescaler as schematics ("extracted core" below). It took 65.4 minutes (389 CPU-minutes) on 8 cores and ended `83 passed, 1 failed`. The one failure was the dartune verdict, because the loop bench quit on the negative phase margin that the planted Miller-capacitor fault causes instead of printing it (doc/failures.md). Commit e95c472 fixes that bench, and with the fault applied to a copy the loop bench at ss_cold now prints -1.5942 deg and misses the row. The whole `.ci/run` of e95c472 on a clean clone (empty HOME) then took 72.9 minutes (425 CPU-minutes) and ended `83 passed, 0 failed`: the dartune configuration SIGNOFF OPEN with the fault caught, the core SIGNOFF PASS. The core configuration ended SIGNOFF PASS, and the own rule check found no violation in any drawn cell. signoff/pending lists every row that is not met, with its reason.
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 8756624 with an empty HOME, unless it says otherwise. In that run every row of signoff/dartune.toml simulates the extracted multivibrator, replica and doubler, with the V-to-I, op-amp, buffer and prescaler as schematics ("extracted core" below). It took 80.2 minutes (491 CPU-minutes) on 8 cores and ended `83 passed, 0 failed`: the dartune configuration SIGNOFF OPEN with the planted Miller-capacitor fault caught (30.998 deg at ss_cold with the fault), the core configuration SIGNOFF PASS, and the own rule check found no violation in any drawn cell. signoff/pending lists every row that is not met, with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | view | state |
 |---|---|---|---|---|---|---|
-| main_typ, calibrated band (chain.cover_pct) | at least 100% | 100% (band 2.13 to 5.48 GHz) | | | extracted core | met |
-| main_corners | at least 100% | 100% | refused: the low window gave irregular crossings, and calibration ended at code 15 with 2.24 GHz | refused: the high window (5.71 GHz) was unsteady, its cycles from 107 to 119 mV | extracted core | pending |
-| tuning_low (chain.f_low_ghz) | at most 3.1 GHz | 2.13 GHz | no figure (0.91 GHz read from the wave) | no figure (2.45 GHz read from the wave) | extracted core | pending |
-| tuning_high (chain.f_high_ghz) | at least 5.0 GHz | 5.48 GHz | no figure (3.01 GHz read from the wave) | no figure (5.71 GHz read from the wave) | extracted core | pending |
-| calibration (chain.cal_err_pct) | at most 6% | 0.92% (code 11, 3.96 GHz) | no figure (2.24 GHz read from the wave) | no figure (code 0, 4.19 GHz read from the wave, 4.6%) | extracted core | pending |
-| harmonics_3g1 (harm.sup_3g1_db) | at least 25 dB | 43.0 dB | no figure: the 4.0 and 5.0 GHz plateaus are out of reach and the deck stops | 40.8 dB | extracted core | pending |
-| harmonics_5g0 (harm.sup_5g0_db) | at least 25 dB | 43.1 dB | as harmonics_3g1 | 39.4 dB | extracted core | pending |
+| main_typ, calibrated band (chain.cover_pct) | at least 100% | 100% (band 2.26 to 5.69 GHz) | | | extracted core | met |
+| main_corners | at least 100% | 100% | 0% (band 0.85 to 2.98 GHz, calibration ended at code 15 with 2.24 GHz) | refused: the high window (5.68 GHz) was unsteady, its cycles from 108 to 122 mV | extracted core | pending |
+| tuning_low (chain.f_low_ghz) | at most 3.1 GHz | 2.26 GHz | 0.85 GHz | no figure (2.46 GHz read from the wave) | extracted core | pending |
+| tuning_high (chain.f_high_ghz) | at least 5.0 GHz | 5.69 GHz | 2.98 GHz | no figure (5.68 GHz read from the wave) | extracted core | pending |
+| calibration (chain.cal_err_pct) | at most 6% | 4.29% (code 13, 4.17 GHz) | 44.0% (code 15, 2.24 GHz) | no figure (code 0, 4.19 GHz read from the wave, 4.7%) | extracted core | pending |
+| harmonics_3g1 (harm.sup_3g1_db) | at least 25 dB | 43.0 dB | no figure: the 4.0 and 5.0 GHz plateaus are out of reach and the deck stops | 40.6 dB | extracted core | pending |
+| harmonics_5g0 (harm.sup_5g0_db) | at least 25 dB | 42.9 dB | as harmonics_3g1 | 39.3 dB | extracted core | pending |
 | harmonics_3g1_mismatch, 10 samples at tt | at least 25 dB | 28.5 to 40.0 dB, every sample over 25 dB | | | extracted core | met |
-| harmonics_5g0_mismatch, 10 samples at tt | at least 25 dB | 23.0 to 39.0 dB, one sample of ten (sample 1) under 25 dB | | | extracted core | pending |
-| amplitude (harm.amp_min_mv) | at least 80 mV | 133.8 mV | as harmonics_3g1 | 66.4 mV | extracted core | pending |
-| power at 5.0 GHz (harm.power_5g0_mw) | at most 24 mW | 23.74 mW | | | extracted core | met |
+| harmonics_5g0_mismatch, 10 samples at tt | at least 25 dB | 22.8 to 38.8 dB, one sample of ten (sample 1) under 25 dB | | | extracted core | pending |
+| amplitude (harm.amp_min_mv) | at least 80 mV | 129.5 mV | as harmonics_3g1 | 65.0 mV | extracted core | pending |
+| power at 5.0 GHz (harm.power_5g0_mw) | at most 24 mW | 23.73 mW | | | extracted core | met |
 | stability (loop.pm_deg) | at least 55 deg | 100.9 deg | 74.4 deg (code 15, vtune 0.2 V) | 95.9 deg | extracted core | met |
-| startup (startup.startup_ns) | at most 30 ns | 23.6 ns (code 0 at vtune 0.2 V runs at 0.70 GHz) | no figure: fewer than 8 cycles before the trim step at 45 ns | 14.6 ns | extracted core | pending |
+| startup (startup.startup_ns) | at most 30 ns | 25.2 ns (code 0 at vtune 0.2 V runs at 0.70 GHz) | no figure: fewer than 8 cycles before the trim step at 45 ns | 14.6 ns | extracted core | pending |
 | model_agreement, logic rows | | not built | | | | pending |
-| phase_noise, stretch (pn.pn_1m_dbc, an estimate) | at most -75 dBc/Hz | -62.9 dBc/Hz (code 11) | -64.7 dBc/Hz (code 15) | -63.9 dBc/Hz (code 1) | extracted core | printed only |
+| phase_noise, stretch (pn.pn_1m_dbc, an estimate) | at most -75 dBc/Hz | -62.9 dBc/Hz (code 11) | -64.7 dBc/Hz (code 15) | -63.8 dBc/Hz (code 1) | extracted core | printed only |
 
-The harm plateaus ran within 1% of their names (3.105, 3.999 and 5.000 GHz at tt, 3.101, 3.987 and 4.983 GHz at ff_hot). I_0 of the V-to-I is 0.6 of a branch, which lifts the bottom of vtune at every corner. With the shorter hold that meets the start-up row at tt and ff_hot, but ff_hot calibrates at code 0 with no trim left below (doc/failures.md). The replica loop's margin comes from the op-amp, whose nulling resistor puts a zero near the pole of the replica drain, and the loop bench reads it by double injection at the op-amp's input, so every load stays in place. At ss_cold the top of the tuning range stays near 3.0 GHz at the output, so nothing above it can be measured there (F2, C2 in doc/design_review.rst). At typical process, 1.08 V and -20 C calibration also ends at code 15 short of 4.0 GHz, and the band's top stays under 5.0 GHz (F2).
+The harm plateaus ran within 1% of their names (3.105, 3.995 and 4.993 GHz at tt, 3.099, 3.982 and 4.976 GHz at ff_hot). I_0 of the V-to-I is 0.6 of a branch, which lifts the bottom of vtune at every corner. With the shorter hold that meets the start-up row at tt and ff_hot, but ff_hot calibrates at code 0 with no trim left below (doc/failures.md). The replica loop's margin comes from the op-amp, whose nulling resistor puts a zero near the pole of the replica drain, and the loop bench reads it by double injection at the op-amp's input, so every load stays in place. At ss_cold the top of the tuning range stays near 3.0 GHz at the output, so calibration ends 44% short and harm's plateaus above it cannot be reached (F2, C2 in doc/design_review.rst). At typical process, 1.08 V and -20 C calibration also ends at code 15 short of 4.0 GHz, and the band's top stays under 5.0 GHz (F2).
 
-In the same run the loop bench printed a loop-gain margin of the balanced multivibrator (F1) of 2.16 to 4.86 at tt, 2.04 to 3.44 at ss_cold and 1.70 to 3.29 at ff_hot over both ends of code and vtune, and on-side drops over vdd - vswref (R1) of 1.18 to 1.31 at tt and 1.13 to 1.19 at ff_hot (1.51 to 1.76 at ss_cold, C1). The startup bench printed a lowest swing after a vtune step of 0.59, 0.004 and 0.76 of the settled swing at tt, ss_cold and ff_hot (step_swing; the core stops at ss_cold), a multivibrator tail V_DS - V_DSsat at code 15 and vtune 1.0 V of -0.129, 0.142 and -0.077 V (C3), and f_c at code 8 and 0.6 V of 1.81, 0.89 and 2.78 GHz at tt, ss_cold and ff_hot.
+In the same run the loop bench printed a replica loop phase margin of 100.9 to 106.0 deg at tt, 74.4 to 106.5 deg at ss_cold and 95.9 to 98.2 deg at ff_hot over codes 0 and 15 at vtune 0.2 and 1.0 V and code 8 at 0.6 V, a loop-gain margin of the balanced multivibrator (F1) of 2.17 to 4.78 at tt, 2.04 to 3.41 at ss_cold and 1.72 to 3.28 at ff_hot over both ends of code and vtune, and on-side drops over vdd - vswref (R1) of 1.18 to 1.31 at tt and 1.12 to 1.18 at ff_hot (1.69 to 1.76 at ss_cold, C1). The startup bench printed a lowest swing after a vtune step of 0.79, 0.033 and 0.77 of the settled swing at tt, ss_cold and ff_hot (step_swing; the bench counts the dip at ss_cold as a stop), a multivibrator tail V_DS - V_DSsat at code 15 and vtune 1.0 V of -0.130, 0.013 and -0.079 V (C3), and f_c at code 8 and 0.6 V of 1.81, 0.89 and 2.79 GHz at tt, ss_cold and ff_hot.
 
 ### Block benches
 
@@ -44,7 +44,7 @@ The doubler bench was run at each corner outside CI on the extracted doubler, wi
 
 ### Core layout
 
-The multivibrator, the replica and the doubler are drawn by layout/*.tcl on the kit's Magic device generators as multi-finger strips that share their diffusion, each strip in its own guard ring. Matched devices are interleaved in common centroid with dummies at the row ends, the multivibrator's clamps sit between its switches in the same row, and its timing capacitor is two cross-coupled cap_cmim halves side by side. Every row of signoff/dartune.toml simulates the three cells extracted. The figures below are from `signoff run signoff/core.toml` in the whole CI run of commit e95c472 (extracted layout).
+The multivibrator, the replica and the doubler are drawn by layout/*.tcl on the kit's Magic device generators as multi-finger strips that share their diffusion, each strip in its own guard ring. Matched devices are interleaved in common centroid with dummies at the row ends, the multivibrator's clamps sit between its switches in the same row, and its timing capacitor is two cross-coupled cap_cmim halves side by side. Every row of signoff/dartune.toml simulates the three cells extracted. The figures below are from `signoff run signoff/core.toml` in the whole CI run of commit 8756624 (extracted layout).
 
 | cell | area | wiring capacitance | DRC, LVS, extraction | plot |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ The multivibrator, the replica and the doubler are drawn by layout/*.tcl on the 
 | dartune_replica | 2173 um2 | 121.6 fF | pass | doc/dartune_replica.png |
 | dartune_doubler | 27160 um2 | 721.9 fF | pass | doc/dartune_doubler.png |
 
-Each multivibrator drain now carries about 50 fF of wiring and each plate 51 to 62 fF, against about 190 and 150 to 163 fF in the first, single-finger drawing. In the same run the core's own rows gave a 2f at dbl of 71.0 to 100.1 mV (at least 50), a plate drive of 307.0 to 344.2 mV at code 8 (at least 100), and the replica drain within 0.01 to 0.43 mV of vswref (at most 10).
+Each multivibrator drain now carries about 50 fF of wiring and each plate 51 to 62 fF, against about 190 and 150 to 163 fF in the first, single-finger drawing. In the same run the core's own rows gave a 2f at dbl of 71.0 to 100.1 mV (at least 50), a plate drive of 307.0 to 344.2 mV at code 8 (at least 100), and the replica drain within 0.02 to 0.79 mV of vswref (at most 10).
 
 ![dartune_mvb](doc/dartune_mvb.png) ![dartune_replica](doc/dartune_replica.png) ![dartune_doubler](doc/dartune_doubler.png)
 
@@ -79,7 +79,7 @@ Every miss is a row of signoff/pending (crossings). At ss with fast passives the
 
 ### Run time (R7)
 
-With the extracted multivibrator, replica and doubler a harm run takes about 14 CPU-minutes and the chain at tt about 26. The whole `.ci/run` above took 65.4 minutes (389 CPU-minutes) on 8 cores, far over the 30 minutes aimed at. The chain runs at the three corners took 26 to 27 minutes of analysis each.
+With the extracted multivibrator, replica and doubler a harm run takes about 14 CPU-minutes and the chain at tt about 26. The whole `.ci/run` above took 80.2 minutes (491 CPU-minutes) on 8 cores, far over the 30 minutes aimed at. The chain runs at the three corners took 22.5 to 22.9 minutes of analysis each, and the planted Miller-capacitor fault, which reruns the loop bench at the three corners, took 16.4 minutes.
 
 ## Using it
 

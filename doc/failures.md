@@ -193,7 +193,7 @@ The loop bench opened the replica loop with a 1 GH choke between the replica dra
 
 The bench now breaks the loop at the op-amp's non-inverting input by Middlebrook's double injection. One AC run drives a voltage source in series there (Tv), one drives a current into the op-amp side (Ti), and T = (Tv Ti - 1)/(Tv + Ti + 2) keeps the loads of both sides in place. The loop is a balanced copy of the whole analog IP with the buffer, the prescaler, the wire loads and the output network, read at codes 0 and 15 at vtune 0.2 and 1.0 V and at code 8 and 0.6 V.
 
-The fix is in the op-amp. The input pair is 2 um by 0.5 um at the same W/L, a quarter of the gate area on vrep, and the nulling resistor is 5.5 um (2.9 kohm against 2.2 kohm), which puts the left-half-plane zero near the replica-drain pole. The table gives the worst margin of the five points, from the AC part of the bench in a scratch deck (extracted multivibrator, replica and doubler, the rest schematics, work tree). At ss with fast rppd and cap_cmim the nulling resistor is lowest against 1/gm2, so that crossing gains most from the longer resistor.
+The fix is in the op-amp. The input pair is 2 um by 0.5 um at the same W/L, a quarter of the gate area on vrep, and the nulling resistor is 5.5 um (2.9 kohm against 2.2 kohm), which puts the left-half-plane zero near the replica-drain pole. The table gives the worst margin of the five points, from the AC part of the bench in a scratch deck (extracted multivibrator, replica and doubler, the rest schematics, work tree). The deck has the 50 ohm load without the pad and the choke's loss, so it read 52.4 deg for the old op-amp where the bench reads 51.6. At ss with fast rppd and cap_cmim the nulling resistor is lowest against 1/gm2, so that crossing gains most from the longer resistor.
 
 | op-amp | ss_cold | ss, fast passives, 1.08 V, -20 C |
 |---|---|---|
@@ -208,9 +208,9 @@ The fix is in the op-amp. The input pair is 2 um by 0.5 um at the same W/L, a qu
 | pair 2u/0.5u, RZ 5.5 um (now) | 74.2 deg | 64.8 deg |
 | pair 2u/0.5u, RZ 6 um | 67.2 deg | 72.6 deg |
 
-A longer resistor alone moves the crossover up, so code 15 at vtune 0.2 V loses (29.4 deg with 8 um). The 50% longer resistor that read 47.8 deg through the choke on the core of the first note above has 56.5 deg on this core. In the same scratch deck the design now has 81.6 deg at tt, 1.08 V and -20 C (65.5 before). With the planted Miller-capacitor fault (0.22 pF) it has 31.9 deg at ss_cold.
+A longer resistor alone moves the crossover up, so code 15 at vtune 0.2 V loses (29.4 deg with 8 um). The 50% longer resistor that read 47.8 deg through the choke on the core of the first note above has 56.5 deg on this core. In the same scratch deck the design now has 81.6 deg at tt, 1.08 V and -20 C (65.5 before). With the planted Miller-capacitor fault (0.22 pF) the loop bench gave 31.0 deg at ss_cold in the CI run of commit 8756624.
 
-The op-amp change leaves every DC point as it was (f_c at code 8 and 0.6 V 1.81 GHz at tt and 2.79 GHz at ff_hot, startup bench), so it moves only the loop's dynamics. In work-tree runs of the extracted core the startup bench gave 25.2 ns at tt (23.6 before) and 14.6 ns at ff_hot, and at ss_cold still fewer than 8 cycles before the trim step, and after the vtune step from 0.6 to 0.2 V the swing fell to 0.033 of its settled value (step_swing, 0.004 before), which the bench counts as a stop. The chain at tt calibrated at code 13 (4.17 GHz, 4.29%, band 2.26 to 5.69 GHz) where the last CI run gave code 11 and 0.92%. The logic's count windows start on the trim step itself, so each count holds the loop's settling after the step. Why the code moved by two was not separated in a run. At ff_hot it calibrated at code 0 with 4.19 GHz read from the wave (4.7%), and the high window was again refused as unsteady (cycles from 108 to 122 mV).
+The op-amp change leaves every DC point as it was (f_c at code 8 and 0.6 V 1.81 GHz at tt and 2.79 GHz at ff_hot, startup bench), so it moves only the loop's dynamics. In the CI run of commit 8756624 (extracted core) the startup bench gave 25.2 ns at tt (23.6 before) and 14.6 ns at ff_hot, and at ss_cold still fewer than 8 cycles before the trim step, and after the vtune step from 0.6 to 0.2 V the swing fell to 0.033 of its settled value (step_swing, 0.004 before), which the bench counts as a stop. The chain at tt calibrated at code 13 (4.17 GHz, 4.29%, band 2.26 to 5.69 GHz) where the CI run of commit a3027fe gave code 11 and 0.92%. The logic's count windows start on the trim step itself, so each count holds the loop's settling after the step. Why the code moved by two was not separated in a run. At ff_hot it calibrated at code 0 with 4.19 GHz read from the wave (4.7%), and the high window was again refused as unsteady (cycles from 108 to 122 mV). At ss_cold the chain now reads every window (band 0.85 to 2.98 GHz, calibration at code 15 and 2.24 GHz), where its low window gave irregular crossings before.
 
 ### Start-up at the lowest tail current
 
