@@ -96,7 +96,6 @@ foreach k 1 2 3 4 5
   * current injection
   alter @vz[acmag] = 0
   alter @iz[acmag] = 1
-  save v(vrepb) v(inpb) i(vz)
   ac dec 40 1e5 1e10
   let tv = {$tvplot}.tv
   let ti = i(vz)/(1 - i(vz))
