@@ -468,7 +468,7 @@ quasi-static estimates. The loop, startup, chain, harm and pn benches were not p
        and did not say that the code is held over temperature and supply.
      - minor
      - Stated in the README and signoff/pending.
-     - documents only
+     - none, documents only
 
 The same runs found the replica loop holding vrep within 1.5 mV of vswref everywhere but at
 ss_cold and code 0 (10 mV at 42 ns), the core oscillating at all nine points with a steady peak,
